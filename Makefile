@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# Makefile    Venvs, netlists, layouts and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3.11
+VENV    := .venv
+VENV21  := .venv-hdl21
+BUILD   := build
+CONFIG  := signoff/sram16.toml
+
+.PHONY: all venv netlists layouts signoff test clean
+
+all: venv netlists layouts signoff
+
+# ---------------------------------- venvs -----------------------------------
+
+venv: $(VENV)/.installed $(VENV21)/.installed
+
+$(VENV)/.installed: requirements/layout.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements/layout.txt
+	$(VENV)/bin/pip install -q --no-deps -e .
+	touch $@
+
+$(VENV21)/.installed: requirements/hdl21.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV21)
+	$(VENV21)/bin/pip install -q -r requirements/hdl21.txt
+	$(VENV21)/bin/pip install -q --no-deps -e .
+	touch $@
+
+# --------------------------------- views ------------------------------------
+
+netlists: venv
+	$(VENV21)/bin/python -m severn.schematic $(BUILD)/spice
+
+layouts: venv
+	$(VENV)/bin/python -m severn.layout $(BUILD)/gds
+
+# -------------------------------- sign-off ----------------------------------
+
+signoff: netlists layouts
+	signoff run $(CONFIG)
+
+test: netlists layouts
+	$(VENV)/bin/python -m pytest -q
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,140 @@
+=============
+Design review
+=============
+
+1. Result
+=========
+
+The architecture was reviewed before any design work against the requirements
+only. The faults below were each shown with a failing case, and every fix is in
+the current architecture. No limit of the specification was changed. The
+first eleven rows come from that review. Rows C1 to C3 are cases from a second
+reading of the plan, found by reasoning and not yet simulated, which hold for
+the plan as written.
+
+The table gives each failing case, its severity, the fix, and the test or run
+that covers it. A test that is not built yet is named as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - An exact mirror of the sense amplifier shorts OUTP to OUTN (or INP to
+       INN), because the latch and the pair cross the axis.
+     - high
+     - Mirror outside declared crossover windows, point-symmetric twists
+       inside them, the common-centroid group held to its 180 degree
+       rotation, and a net-pair capacitance check (OUTP/OUTN and DP/DN within
+       10 aF).
+     - The rotation test of the common-centroid pairs
+       (``tests/test_matched_pair.py``). The matching check, the capacitance
+       check and the sense amplifier layout are not built yet.
+   * - R2
+     - End dummies tied to the rail short DP, DN or the tail, or leave an
+       extra device that LVS reports.
+     - high
+     - An end dummy has its gate on the rail and both strips on the shared
+       terminal's net. Signoff's LVS drops a dummy only when gate, source and
+       drain are one net, so the schematic holds these dummies as devices and
+       LVS matches each of them.
+     - ``signoff run`` LVS of matched_pair_cc_n, matched_pair_cc_p and
+       matched_pair_id_n, ``tests/test_mos.py`` (the drawer's record and the
+       met1 tie to the ring), ``tests/test_schematic.py`` (dummy terminals).
+   * - R3
+     - A StrongARM at a 1.15 V input common mode refers its latch mismatch to
+       the input at a weight near 1 (15 to 22 mV sigma).
+     - high
+     - Double-tail latch, with each group's Pelgrom sigma weighted by a
+       sensitivity measured on the schematic.
+     - Not built yet: the sensitivity bench, the offset_sigma row and the
+       sizing-against-Monte-Carlo cross-check.
+   * - R4
+     - The first sizing spent 54 to 127 fJ a decision at tt against 60 fJ.
+     - high
+     - No output inverters, the sense-enable charge counted, a pre-layout
+       target of 48 fJ and one sizing study for offset, resolution and
+       energy.
+     - Not built yet: the energy row and its cross-check against a
+       transistor sense-enable driver.
+   * - R5
+     - The slowest resolution point is ss at 125 C, not ss at -40 C.
+     - medium
+     - Size at the worst of the nine process and temperature points, with a
+       pre-layout target of 0.80 ns.
+     - Not built yet: the resolution row and the sizing-against-resolve
+       cross-check.
+   * - R6
+     - The clocked NOR decoder raised every local word line in precharge.
+     - high
+     - Word-line driver gated by a delayed copy of CLK.
+     - Not built yet: the decoder bench and the pattern row. Row C1 shows
+       that this fix alone is not enough.
+   * - R7
+     - The sense-enable driver's energy was neither extracted nor a cell.
+     - medium
+     - The energy bench counts the charge into the extracted SAE and SAEB
+       pins.
+     - Not built yet: the energy row.
+   * - R8
+     - A CI pattern of rows 0 and 15 passes with row 5 missing its A[1]
+       input.
+     - medium
+     - CI writes and reads all 32 words with data that differs between any
+       two words of a column.
+     - Not built yet: the pattern row and its planted fault.
+   * - R9
+     - A 3.5 um column pitch cannot hold the sense amplifier.
+     - medium
+     - A 5.0 um pitch, set by the widest row of the sense amplifier.
+     - ``tests/test_matched_pair.py`` holds the common-centroid pairs to
+       5.0 um. DRC and LVS of the sense amplifier at pitch are not built
+       yet.
+   * - R10
+     - Kickback on a floating bitline was 200 to 414 mV in the review's
+       models.
+     - medium
+     - Floating bitlines in the kickback, swing and pattern benches.
+     - Not built yet: the kickback row, the swing goal and the pattern row.
+   * - R11
+     - CI time is close to its limit.
+     - medium
+     - A 45 minute budget on 2 cores, with the wall time under a 2-core
+       affinity recorded at every change to a bench or the tile.
+     - The CI wall time in each closing note.
+   * - C1
+     - When CLK falls, every NOR node precharges high while the delayed CLK
+       is still high, so all 16 word lines on the selected side rise and the
+       written row is copied into all of them.
+     - high
+     - The word lines are gated by CLK and the delayed CLK together, and the
+       NOR precharge starts only after the word lines are low. The glitch is
+       measured over the whole cycle, falling edge included, against a limit
+       of the project's own configuration.
+     - Not built yet: the decoder bench and the pattern row, both listed in
+       ``signoff/pending`` with this rule.
+   * - C2
+     - SAE and SAEB pass through the side gating and drive 8 columns. If SAEB
+       falls after DP and DN have both dropped below the reset switches'
+       threshold, the latch decides on its own mismatch. The offset and
+       resolve benches drive the ports directly and still pass.
+     - high
+     - The side gating and sense-enable driver become a signed-off cell, and
+       the offset and resolve benches drive SAE and SAEB through its
+       extracted netlist with the tile's load.
+     - Not built yet: the sense amplifier, its benches and the tile, listed
+       in ``signoff/pending`` with this rule.
+   * - C3
+     - Each cell is written once from an undefined state, so a write driver
+       that cannot write a 1 at ss_cold still reads back without error when
+       the cells settle to 1.
+     - medium
+     - Initial conditions set every cell to the complement of the bit it will
+       receive, so every one of the 256 writes must flip a cell.
+     - Not built yet: the pattern bench, listed in ``signoff/pending`` with
+       this rule.

@@ -1,0 +1,127 @@
+==========
+Primitives
+==========
+
+1. Design
+=========
+
+Every primitive is drawn by one finger-row drawer, ``severn.layout.mos``. A
+row places its gates on a fixed contacted pitch (0.64 um at L = 0.35 um), with
+shared source and drain strips between them. Each strip carries a column of
+licon and mcon at a 0.36 um pitch under a li1 strip and a 0.26 um met1 strip,
+which also holds a via1. A contacted gate end holds licon, a li1 pad, mcon and
+a 0.26 um by 0.32 um met1 pad, under a shared npc band. The row draws its own
+nsdm or psdm (0.125 um past the diffusion) and, for lvt devices, lvtn (0.18 um
+past the gates). The guard ring draws the nwell of p devices.
+
+Every row ends in a dummy gate on each side. A dummy's gate is on the rail
+(VSS for n, VDD for p), tied on met1 to the guard ring, and both of its strips
+are on the net of the strip that it shares. The schematic view holds these
+dummies as devices, because signoff's LVS drops a dummy only when its gate,
+source and drain are one net.
+
+2. Matched pair
+===============
+
+The pair has a shared source S, drains DA and DB, gates GA and GB and the rail
+as its bulk. It is drawn in one of two styles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - style
+     - rows
+     - routing
+   * - common_centroid
+     - AB over BA, one finger a row for each device
+     - Drains on met2 over each row. Between the rows a point-symmetric window
+       crosses gate A in poly and gate B in li1, drain A on met2 and drain B
+       on met3. The source runs straight through on met1.
+   * - interdigitated
+     - one row in the given order, such as ABBA
+     - Drains and source joined by met2 tracks over the row, gates by two
+       met2 tracks in each contacted end band.
+
+Each gate is contacted at both ends. In the common-centroid pair the inner end
+of gate B is contacted inside the window, and gate A runs through the window
+in poly to the other row.
+
+3. Signed-off instances
+=======================
+
+The instances below are listed in ``signoff/sram16.toml``. Sizes are those of
+``severn.params``; the drawn widths and heights are the cell bounding boxes,
+implants and nwell included, of ``make layouts`` on 2026-12-24, and the areas
+and extracted wiring capacitances are the figures of the ``signoff run`` of
+``make test`` on the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device
+     - W a finger, L (um)
+     - fingers a device
+     - width x height (um)
+     - area (um^2)
+     - wiring (fF)
+   * - matched_pair_cc_n
+     - nfet_01v8_lvt
+     - 1.25, 0.35
+     - 2
+     - 4.37 x 6.19
+     - 27.05
+     - 5.18
+   * - matched_pair_cc_p
+     - pfet_01v8_lvt
+     - 1.25, 0.35
+     - 2
+     - 4.48 x 6.46
+     - 28.94
+     - 10.25
+   * - matched_pair_id_n
+     - nfet_01v8_lvt
+     - 1.0, 0.35
+     - 2 (ABBA)
+     - 5.65 x 3.93
+     - 22.20
+     - 4.25
+   * - guard_ring_ptap
+     - none
+     - opening 3.0 x 2.0
+     -
+     - 3.83 x 2.83
+     - 10.84
+     - 0
+   * - guard_ring_ntap
+     - none
+     - opening 3.0 x 2.0
+     -
+     - 3.94 x 2.94
+     - 11.58
+     - 2.32
+
+The three pairs pass both DRC engines and LVS with pins and sizes. The two bare
+rings pass DRC, but signoff's LVS refuses a schematic with no device, so their
+LVS stays open as a tool row of ``signoff/pending``. The same ring generator
+passes LVS inside each pair.
+
+4. Column pitch
+===============
+
+The sense-amplifier-class pair (matched_pair_cc_n, 2.5 um a device in two
+fingers at L = 0.35 um, in its p-tap ring) is 4.37 um wide against the 5.0 um
+column pitch, and the p pair is 4.48 um. Both fit. An ABBA row of two fingers a
+device in a ring of its own is 5.65 um wide and does not fit, so a tail or
+precharge pair of that form must share a ring with its neighbours or use one
+finger a device. This is listed with the sense amplifier layout.
+
+5. Known weaknesses
+===================
+
+In the extracted netlist of matched_pair_cc_n, of the run named in section 3,
+DA carries 1.707 fF and DB 1.778 fF in all, a difference of 71 aF. The two
+drains cross the window on different metals (A on met2, B on met2 and met3),
+which is the one place where their routing differs. The capacitance bound of the
+sense amplifier is 10 aF on DP and DN, so its input pair needs a balanced
+drain crossing. The net-pair capacitance check is not built yet and is listed.

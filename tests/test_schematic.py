@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# test_schematic.py    Hdl21 netlists of every cell
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from severn import params
+
+ROOT = Path(__file__).resolve().parents[1]
+HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("spice")
+    assert HDL21_PYTHON.exists(), "the hdl21 venv is missing; run make venv"
+    run = subprocess.run([str(HDL21_PYTHON), "-m", "severn.schematic", str(folder)],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 0, run.stderr
+    return {name: (folder / f"{name}.spice").read_text() for name in params.CELLS}
+
+
+def instances(text):
+    """(name, nets, model, parameters) of every x line with its + lines."""
+    found = []
+    for block in re.split(r"\n(?=x)", text):
+        if not block.startswith("x"):
+            continue
+        lines = block.split("\n")
+        name = lines[0].strip()
+        nets = lines[1].lstrip("+ ").split()
+        model = lines[2].lstrip("+ ").strip()
+        found.append((name, nets, model, lines[3]))
+    return found
+
+
+def ports(text):
+    match = re.search(r"\.SUBCKT (\S+)\n\+ ([^\n]*)", text)
+    return match.group(1), match.group(2).split()
+
+
+@pytest.mark.parametrize("name", ["matched_pair_cc_n", "matched_pair_cc_p", "matched_pair_id_n"])
+def test_pair_ports_and_devices(netlists, name):
+    text = netlists[name]
+    pair = params.CELLS[name]
+    assert ports(text) == (name, ["DA", "DB", "GA", "GB", "S", pair.rail])
+
+    found = {n: (nets, model, size) for n, nets, model, size in instances(text)}
+    model = "sky130_fd_pr__" + pair.device
+    assert found["xMA"][:2] == (["DA", "GA", "S", pair.rail], model)
+    assert found["xMB"][:2] == (["DB", "GB", "S", pair.rail], model)
+    assert f"w='{pair.w * pair.fingers:g}'" in found["xMA"][2]
+    assert f"l='{pair.l:g}'" in found["xMA"][2]
+
+
+def test_common_centroid_dummies_sit_on_the_drains(netlists):
+    found = {n: nets for n, nets, _, _ in instances(netlists["matched_pair_cc_n"])}
+    assert found["xMDUMDA"] == ["DA", "VSS", "DA", "VSS"]
+    assert found["xMDUMDB"] == ["DB", "VSS", "DB", "VSS"]
+
+
+def test_interdigitated_dummies_sit_on_drain_a(netlists):
+    found = {n: (nets, size) for n, nets, _, size in instances(netlists["matched_pair_id_n"])}
+    assert set(found) == {"xMA", "xMB", "xMDUMDA"}
+    assert found["xMDUMDA"][0] == ["DA", "VSS", "DA", "VSS"]
+    assert "w='2'" in found["xMDUMDA"][1] and "nf='2'" in found["xMDUMDA"][1]
+
+
+@pytest.mark.parametrize("name, rail", [("guard_ring_ptap", "VSS"), ("guard_ring_ntap", "VDD")])
+def test_ring_has_one_port_and_no_device(netlists, name, rail):
+    assert ports(netlists[name]) == (name, [rail])
+    assert instances(netlists[name]) == []
+
+
+def test_instances_parser_reads_a_sample():
+    sample = (Path(__file__).parent / "cases" / "pair_sample.spice").read_text()
+    (name, nets, model, size), = instances(sample)
+    assert (name, nets, model) == ("xMA", ["DA", "GA", "S", "VSS"], "sky130_fd_pr__nfet_01v8_lvt")
+
+
+def test_instances_parser_rejects_a_garbled_sample():
+    with pytest.raises(IndexError):
+        instances("xMA\n+ DA GA S VSS\n")
