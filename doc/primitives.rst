@@ -120,8 +120,26 @@ finger a device. This is listed with the sense amplifier layout.
 ===================
 
 In the extracted netlist of matched_pair_cc_n, of the run named in section 3,
-DA carries 1.707 fF and DB 1.778 fF in all, a difference of 71 aF. The two
-drains cross the window on different metals (A on met2, B on met2 and met3),
-which is the one place where their routing differs. The capacitance bound of the
-sense amplifier is 10 aF on DP and DN, so its input pair needs a balanced
-drain crossing. The net-pair capacitance check is not built yet and is listed.
+DA carries 1.707 fF and DB 1.778 fF in all, a difference of 71 aF, and GA
+carries 30 aF more than GB. The two drains cross the window on different
+metals (A on met2, B on met2 and met3). Two variants were extracted with
+``signoff extract`` on the same day and not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - DA (fF)
+     - DB (fF)
+   * - drain A on met3 and drain B on met2
+     - 1.776
+     - 1.708
+   * - drain B on met3, with two via2 stacks on drain A at the mirrored places
+     - 1.852
+     - 1.815
+
+The difference follows the met3 crossing and its via2 stacks, and one stack
+carries about 60 aF of it. The second variant also broke the met3 minimum area.
+The capacitance bound of the sense amplifier is 10 aF on DP and DN, so its input
+pair needs a balanced drain crossing. The net-pair capacitance check is not
+built yet and is listed.

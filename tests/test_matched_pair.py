@@ -114,3 +114,14 @@ def test_pitch_check_sees_a_wide_pair():
     wide = params.MatchedPair("nfet_01v8_lvt", w=1.25, l=0.35, fingers=2, style="interdigitated",
                               order="ABBA", dummies=2)
     assert width(matched_pair.build("wide", wide)) > COLUMN_PITCH
+
+
+def test_drawn_width_matches_a_hand_count(cells):
+    # four gates at 0.64 um, 0.145 um of diffusion past the outer contacts,
+    # 0.34 um to the ring (1.765 um, drawn on the 10 nm grid at 1.77 um),
+    # a 0.29 um tap, then psdm (0.125 um) for n or nwell (0.18 um) for p
+    diffusion = 2 * 640 + 85 + 60
+    ring = 1770 + 290
+    assert diffusion + 340 <= 1770 < diffusion + 340 + 10
+    assert width(cells["matched_pair_cc_n"]) == 2 * (ring + 125)
+    assert width(cells["matched_pair_cc_p"]) == 2 * (ring + 180)
