@@ -42,17 +42,19 @@ as its bulk. It is drawn in one of two styles.
      - Drains and source joined by met2 tracks over the row, gates by two
        met2 tracks in each contacted end band.
 
-Each gate is contacted at both ends. In the common-centroid pair the inner end
-of gate B is contacted inside the window, and gate A runs through the window
-in poly to the other row.
+Each gate of the interdigitated pair is contacted at both ends. In the
+common-centroid pair each finger is contacted at its outer end. Gate B is also
+contacted at its inner ends inside the window, and gate A runs through the
+window in poly from one finger to the other, so both gate straps are contacted
+at both of their ends.
 
 3. Signed-off instances
 =======================
 
-The instances below are listed in ``signoff/sram16.toml``. Sizes are those of
-``severn.params``; the drawn widths and heights are the cell bounding boxes,
-implants and nwell included, of ``make layouts`` on 2026-12-24, and the areas
-and extracted wiring capacitances are the figures of the ``signoff run`` of
+The pairs below are listed in ``signoff/sram16.toml``, with the sizes of
+``severn.params``. The drawn widths and heights are the cell bounding boxes,
+implants and nwell included, of ``make layouts`` on 2026-12-24. The areas and
+extracted wiring capacitances are the figures of the ``signoff run`` of
 ``make test`` on the same day.
 
 .. list-table::
@@ -86,25 +88,13 @@ and extracted wiring capacitances are the figures of the ``signoff run`` of
      - 5.65 x 3.93
      - 22.20
      - 4.25
-   * - guard_ring_ptap
-     - none
-     - opening 3.0 x 2.0
-     -
-     - 3.83 x 2.83
-     - 10.84
-     - 0
-   * - guard_ring_ntap
-     - none
-     - opening 3.0 x 2.0
-     -
-     - 3.94 x 2.94
-     - 11.58
-     - 2.32
 
-The three pairs pass both DRC engines and LVS with pins and sizes. The two bare
-rings pass DRC, but signoff's LVS refuses a schematic with no device, so their
-LVS stays open as a tool row of ``signoff/pending``. The same ring generator
-passes LVS inside each pair.
+The three pairs pass both DRC engines and LVS with pins and sizes. The bare
+rings ``guard_ring_ptap`` and ``guard_ring_ntap`` (a 3.0 um by 2.0 um opening,
+3.83 um by 2.83 um and 3.94 um by 2.94 um drawn) are written with the other
+cells but are not listed for sign-off, because signoff's LVS refuses a
+schematic with no device. The ring generator is signed off inside each pair,
+and the tests hold the bare rings closed and contacted.
 
 4. Column pitch
 ===============
@@ -138,8 +128,8 @@ metals (A on met2, B on met2 and met3). Two variants were extracted with
      - 1.852
      - 1.815
 
-The difference follows the met3 crossing and its via2 stacks, and one stack
-carries about 60 aF of it. The second variant also broke the met3 minimum area.
+The difference follows the met3 crossing and its via2 stacks, and each added
+stack put about 70 aF on drain A. The second variant also broke the met3 minimum area.
 The capacitance bound of the sense amplifier is 10 aF on DP and DN, so its input
 pair needs a balanced drain crossing. The net-pair capacitance check is not
 built yet and is listed.
