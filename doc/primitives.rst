@@ -10,7 +10,9 @@ row places its gates on a fixed contacted pitch (0.64 um at L = 0.35 um), with
 shared source and drain strips between them. Each strip carries a column of
 licon and mcon at a 0.36 um pitch under a li1 strip and a 0.26 um met1 strip,
 which also holds a via1. A contacted gate end holds licon, a li1 pad, mcon and
-a 0.26 um by 0.32 um met1 pad, under a shared npc band. The row draws its own
+a 0.26 um by 0.32 um met1 pad, under a shared npc band. At L = 0.15 um the pitch
+is 0.52 um, and the strip met1 of an n row stops 10 nm short of the diffusion
+edge to keep 0.14 um from the pads. The row draws its own
 nsdm or psdm (0.125 um past the diffusion) and, for lvt devices, lvtn (0.18 um
 past the gates). The guard ring draws the nwell of p devices.
 
@@ -88,8 +90,23 @@ extracted wiring capacitances are the figures of the ``signoff run`` of
      - 5.65 x 3.93
      - 22.20
      - 4.25
+   * - matched_pair_cc_n_std
+     - nfet_01v8
+     - 0.84, 0.15
+     - 2
+     - 3.89 x 5.17
+     - 20.11
+     - 4.26
+   * - matched_pair_id_p_std
+     - pfet_01v8
+     - 1.0, 0.15
+     - 2 (ABBA)
+     - 5.04 x 4.14
+     - 20.87
+     - 7.91
 
-The three pairs pass both DRC engines and LVS with pins and sizes. The bare
+The five pairs, one or more of each of the drawer's four devices, pass both
+DRC engines and LVS with pins and sizes. The bare
 rings ``guard_ring_ptap`` and ``guard_ring_ntap`` (a 3.0 um by 2.0 um opening,
 3.83 um by 2.83 um and 3.94 um by 2.94 um drawn) are written with the other
 cells but are not listed for sign-off, because signoff's LVS refuses a

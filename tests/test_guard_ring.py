@@ -5,13 +5,10 @@
 import klayout.db as db
 import pytest
 
-RINGS = {
-    "guard_ring_ptap":   ("psdm", "VSS"),
-    "guard_ring_ntap":   ("nsdm", "VDD"),
-    "matched_pair_cc_n": ("psdm", "VSS"),
-    "matched_pair_id_n": ("psdm", "VSS"),
-    "matched_pair_cc_p": ("nsdm", "VDD"),
-}
+from severn import params
+
+RINGS = {name: ("psdm", "VSS") if cell.rail == "VSS" else ("nsdm", "VDD")
+         for name, cell in params.CELLS.items()}
 
 
 def closed(region):

@@ -9,6 +9,8 @@ from severn import params, plan
 from severn.layout import matched_pair
 
 COLUMN_PITCH = 5000       # nm, design review R9
+CENTROID = [n for n, c in params.CELLS.items()
+            if isinstance(c, params.MatchedPair) and c.style == "common_centroid"]
 
 
 def gate_boxes(canvas, net):
@@ -28,7 +30,7 @@ def centroid(boxes):
     return cx, cy
 
 
-@pytest.mark.parametrize("name", ["matched_pair_cc_n", "matched_pair_cc_p"])
+@pytest.mark.parametrize("name", CENTROID)
 def test_common_centroid_centroids_coincide(cells, name):
     canvas = cells[name]
     a = centroid(gate_boxes(canvas, "GA"))
@@ -36,7 +38,7 @@ def test_common_centroid_centroids_coincide(cells, name):
     assert abs(a[0] - b[0]) <= 5 and abs(a[1] - b[1]) <= 5
 
 
-@pytest.mark.parametrize("name", ["matched_pair_cc_n", "matched_pair_cc_p"])
+@pytest.mark.parametrize("name", CENTROID)
 def test_common_centroid_gates_lie_on_the_drawn_gates(cells, name):
     canvas = cells[name]
     channel = canvas.region("poly") & canvas.region("diff")
@@ -47,7 +49,7 @@ def test_common_centroid_gates_lie_on_the_drawn_gates(cells, name):
     assert (drawn - channel).is_empty()
 
 
-@pytest.mark.parametrize("name", ["matched_pair_cc_n", "matched_pair_cc_p"])
+@pytest.mark.parametrize("name", CENTROID)
 def test_common_centroid_equals_its_rotation(cells, name):
     canvas = cells[name]
     box = canvas.cell.bbox()

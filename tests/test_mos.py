@@ -9,7 +9,7 @@ from severn import params, plan
 from severn.layout import mos
 from severn.layout.canvas import Canvas, OffGrid
 
-PAIRS = ["matched_pair_cc_n", "matched_pair_cc_p", "matched_pair_id_n"]
+PAIRS = [n for n, c in params.CELLS.items() if isinstance(c, params.MatchedPair)]
 
 
 @pytest.mark.parametrize("name", PAIRS)
@@ -110,3 +110,25 @@ def test_one_top_cell_a_file(written, name):
     layout = db.Layout()
     layout.read(str(written[name]))
     assert [c.name for c in layout.top_cells()] == [name]
+
+
+@pytest.mark.parametrize("l, polarity", [(150, "n"), (150, "p"), (200, "n"), (350, "n"), (500, "p")])
+def test_strip_trim_clears_the_gate_pads(l, polarity):
+    across = mos.gate_pitch(l) // 2 - mos.STRIP_M1 // 2 - mos.PAD_M1 // 2
+    along = mos.head_offset(polarity) - mos.PAD_DOWN
+
+    def space(trim):
+        if across >= 0:
+            return (max(across, 0) ** 2 + (along + trim) ** 2) ** 0.5
+        return along + trim
+
+    trim = mos.strip_trim(l, polarity)
+    assert trim % 5 == 0
+    assert space(trim) >= 140
+    if trim:
+        assert space(trim - 5) < 140
+
+
+def test_short_pitch_n_row_trims_its_strips():
+    assert mos.strip_trim(150, "n") == 10
+    assert mos.strip_trim(350, "n") == 0

@@ -44,7 +44,7 @@ def ports(text):
     return match.group(1), match.group(2).split()
 
 
-@pytest.mark.parametrize("name", ["matched_pair_cc_n", "matched_pair_cc_p", "matched_pair_id_n"])
+@pytest.mark.parametrize("name", [n for n, c in params.CELLS.items() if isinstance(c, params.MatchedPair)])
 def test_pair_ports_and_devices(netlists, name):
     text = netlists[name]
     pair = params.CELLS[name]

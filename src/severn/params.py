@@ -125,6 +125,8 @@ CELLS = {
     "matched_pair_cc_n": MatchedPair("nfet_01v8_lvt", w=1.25, l=0.35, fingers=2, style="common_centroid"),
     "matched_pair_cc_p": MatchedPair("pfet_01v8_lvt", w=1.25, l=0.35, fingers=2, style="common_centroid"),
     "matched_pair_id_n": MatchedPair("nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, style="interdigitated", order="ABBA"),
+    "matched_pair_cc_n_std": MatchedPair("nfet_01v8", w=0.84, l=0.15, fingers=2, style="common_centroid"),
+    "matched_pair_id_p_std": MatchedPair("pfet_01v8", w=1.0, l=0.15, fingers=2, style="interdigitated", order="ABBA"),
     "guard_ring_ptap":   GuardRing("ptap", inner_w=3.0, inner_h=2.0),
     "guard_ring_ntap":   GuardRing("ntap", inner_w=3.0, inner_h=2.0),
 }

@@ -94,7 +94,7 @@ def draw_common_centroid(canvas, pair):
     # common source straight through on met1
     s = upper.strip_for("S")[0]
     x_s = upper.strip_x[s]
-    canvas.box("met1", x_s - mos.STRIP_M1 // 2, lower.y_top, x_s + mos.STRIP_M1 // 2, upper.y_bottom)
+    canvas.box("met1", x_s - mos.STRIP_M1 // 2, lower.m1_top, x_s + mos.STRIP_M1 // 2, upper.m1_bottom)
 
     # drains: each row's pair of strips on a met2 segment
     segments = {}
@@ -163,7 +163,7 @@ def draw_interdigitated(canvas, pair):
     step = VIA1_PAD[1] + M2_SPACE
     nets = [n for n in ("DA", "S", "DB") if len(row.strip_for(n)) > 1]
     ys = [(2 * k - (len(nets) - 1)) * step // 2 for k in range(len(nets))]
-    if nets and max(ys) + VIA1_PAD[1] // 2 > row.y_top:
+    if nets and max(ys) + VIA1_PAD[1] // 2 > row.m1_top:
         raise ValueError(f"w = {pair.w} um is too narrow for {len(nets)} strip tracks under order {order!r}")
     for net, y in zip(nets, reversed(ys)):
         xs = [row.strip_x[j] for j in row.strip_for(net)]

@@ -2,6 +2,7 @@
 # mos.py    Finger-row drawer for the 1.8 V core devices
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 
 from severn import tech
@@ -22,6 +23,22 @@ def head_offset(polarity):
     if polarity == "p":
         return rule("poly_licon_pdiff_space")
     return rule("poly_licon_diff_space")
+
+
+def strip_trim(l, polarity):
+    """How far a strip's met1 stops short of the diffusion edge, so that it
+    clears the gate pads beside it (m1.2) where the pitch is tight."""
+    space = rule("m1_space")
+    across = gate_pitch(l) // 2 - STRIP_M1 // 2 - PAD_M1 // 2
+    along = head_offset(polarity) - PAD_DOWN
+    if across >= space:
+        return 0
+    if across > 0:
+        need = math.isqrt(space * space - across * across - 1) + 1
+    else:
+        need = space
+    trim = max(0, need - along)
+    return trim + (-trim) % tech.GRID
 
 
 def gate_pitch(l):
@@ -49,6 +66,8 @@ class Row:
     y_top: int
     x_left: int
     x_right: int
+    m1_bottom: int = 0
+    m1_top: int = 0
     heads: dict = field(default_factory=dict)    # (end, gate) -> met1 pad box
 
     @property
@@ -121,7 +140,9 @@ def draw_row(canvas, device, w, l, gate_nets, strip_nets, y_center, heads=None, 
         canvas.box("lvtn", gate_x[0] - l // 2 - grow, y_bottom - grow, gate_x[-1] + l // 2 + grow, y_top + grow)
 
     # source and drain strips
-    contacts = max(1, (w - 2 * rule("diff_enclose_licon_one") + rule("mcon_space")) // CONTACT_PITCH)
+    trim = strip_trim(l, dev.polarity)
+    margin = max(rule("diff_enclose_licon_one"), trim + rule("m1_enclose_mcon_one"))
+    contacts = max(1, (w - 2 * margin + rule("mcon_space")) // CONTACT_PITCH)
     ys = [y_center + (2 * k - (contacts - 1)) * CONTACT_PITCH // 2 for k in range(contacts)]
     li_reach = HALF_LICON + rule("li_enclose_licon_one")
     for x in strip_x:
@@ -129,13 +150,13 @@ def draw_row(canvas, device, w, l, gate_nets, strip_nets, y_center, heads=None, 
             canvas.square("licon1", x, y, LICON)
             canvas.square("mcon", x, y, LICON)
         canvas.box("li1", x - HALF_LICON, ys[0] - li_reach, x + HALF_LICON, ys[-1] + li_reach)
-        canvas.box("met1", x - STRIP_M1 // 2, y_bottom, x + STRIP_M1 // 2, y_top)
+        canvas.box("met1", x - STRIP_M1 // 2, y_bottom + trim, x + STRIP_M1 // 2, y_top - trim)
 
     # gates and their contacted ends
     offset = head_offset(dev.polarity)
     cap = rule("poly_past_diff")
     row = Row(dev, w, l, pitch, gate_x, strip_x, list(gate_nets), list(strip_nets),
-              y_bottom, y_top, x_left, x_right)
+              y_bottom, y_top, x_left, x_right, y_bottom + trim, y_top - trim)
     for end, sign, edge in (("top", 1, y_top), ("bottom", -1, y_bottom)):
         headed = sorted(heads.get(end, ()))
         y_licon = edge + sign * (offset + HALF_LICON)
