@@ -24,3 +24,9 @@ def test_unknown_cell_fails(tmp_path, capsys):
     assert write_views(["x", str(tmp_path), "nosuch"], "severn.layout", ".gds", write) == 2
     assert "unknown cells: nosuch" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+def test_footprint_is_the_drawn_box():
+    from severn.layout import footprint
+    width, height = footprint("matched_pair_cc_n")
+    assert (width, height) == (4.37, 6.19)

@@ -132,3 +132,18 @@ def test_strip_trim_clears_the_gate_pads(l, polarity):
 def test_short_pitch_n_row_trims_its_strips():
     assert mos.strip_trim(150, "n") == 10
     assert mos.strip_trim(350, "n") == 0
+
+
+def test_p_row_draws_its_own_nwell():
+    canvas = Canvas("p_row")
+    row = mos.draw_row(canvas, "pfet_01v8", 420, 150, ["VDD", "GA", "VDD"], ["DA", "DA", "S", "S"], 0)
+    well = canvas.region("nwell")
+    assert (canvas.region("diff") - well.sized(-180)).is_empty()
+    assert well.bbox().height() >= 840
+    assert row.device.polarity == "p"
+
+
+def test_n_row_draws_no_nwell():
+    canvas = Canvas("n_row")
+    mos.draw_row(canvas, "nfet_01v8", 420, 150, ["VSS", "GA", "VSS"], ["DA", "DA", "S", "S"], 0)
+    assert canvas.region("nwell").is_empty()

@@ -138,6 +138,10 @@ def draw_row(canvas, device, w, l, gate_nets, strip_nets, y_center, heads=None, 
     if dev.lvt:
         grow = rule("lvtn_enclose_gate")
         canvas.box("lvtn", gate_x[0] - l // 2 - grow, y_bottom - grow, gate_x[-1] + l // 2 + grow, y_top + grow)
+    if dev.polarity == "p":
+        grow = rule("nwell_enclose_pdiff")
+        tall = max(grow, tech.snap_up((rule("nwell_width") - w) // 2))
+        canvas.box("nwell", x_left - grow, y_bottom - tall, x_right + grow, y_top + tall)
 
     # source and drain strips
     trim = strip_trim(l, dev.polarity)
