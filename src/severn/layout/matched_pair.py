@@ -10,7 +10,7 @@ from severn.tech import rule
 
 LICON = rule("licon_size")
 HALF_LICON = LICON // 2
-TAP_TO_DIFF = 340
+TAP_TO_DIFF = 340          # over difftap.3, so both implants stay 0.09 um apart
 M1_SPACE = rule("m1_space")
 M2_SPACE = rule("m2_space")
 
@@ -51,7 +51,6 @@ def draw_common_centroid(canvas, pair):
     met2 and drain B on met3."""
     dev = tech.device(pair.device)
     w, l = pair.w_nm, pair.l_nm
-    pitch = mos.gate_pitch(l)
     offset = mos.head_offset(dev.polarity)
     rail = pair.rail
     d = pair.dummies

@@ -42,6 +42,7 @@ def strip_trim(l, polarity):
 
 
 def gate_pitch(l):
+    # 0.06 um from gate to contact, over licon.11, keeps the pitch on 10 nm
     contacted = l + 2 * 60 + LICON
     pads = 2 * PAD_M1
     heads = max(l, LICON + 2 * rule("li_enclose_licon_one")) + rule("li_space")
