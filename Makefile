@@ -8,7 +8,11 @@ VENV21  := .venv-hdl21
 BUILD   := build
 CONFIG  := signoff/sram16.toml
 
-.PHONY: all venv netlists layouts signoff test clean
+# The tree's own sources come first, ahead of the editable installs, so that a
+# patched copy of the project runs its own code.
+export PYTHONPATH := src
+
+.PHONY: all venv netlists layouts balance signoff test clean
 
 all: venv netlists layouts signoff
 
@@ -36,6 +40,12 @@ netlists: venv
 layouts: venv
 	$(VENV)/bin/python -m severn.layout $(BUILD)/gds
 
+# ------------------------------- own checks ---------------------------------
+
+balance: netlists layouts
+	signoff extract $(CONFIG)
+	$(VENV)/bin/python -m severn.checks.capacitance $(BUILD)/extracted
+
 # -------------------------------- sign-off ----------------------------------
 
 signoff: netlists layouts
@@ -43,6 +53,7 @@ signoff: netlists layouts
 
 test: netlists layouts
 	$(VENV)/bin/python -m pytest -q
+	$(MAKE) balance
 	signoff run $(CONFIG)
 
 clean:

@@ -33,8 +33,9 @@ that covers it. A test that is not built yet is named as such.
        rotation, and a net-pair capacitance check (OUTP/OUTN and DP/DN within
        10 aF).
      - The rotation test of the common-centroid pairs
-       (``tests/test_matched_pair.py``). The matching check, the capacitance
-       check and the sense amplifier layout are not built yet.
+       (``tests/test_matched_pair.py``), and the capacitance check on their
+       drains (``make balance``) with its planted fault drain_stub_removed.
+       The matching check and the sense amplifier layout are not built yet.
    * - R2
      - End dummies tied to the rail short DP, DN or the tail, or leave an
        extra device that LVS reports.

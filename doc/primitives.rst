@@ -123,30 +123,44 @@ device in a ring of its own is 5.65 um wide and does not fit, so a tail or
 precharge pair of that form must share a ring with its neighbours or use one
 finger a device. This is listed with the sense amplifier layout.
 
-5. Known weaknesses
-===================
+5. Capacitance balance
+======================
 
-In the extracted netlist of matched_pair_cc_n, of the run named in section 3,
-DA carries 1.707 fF and DB 1.778 fF in all, a difference of 71 aF, and GA
-carries 30 aF more than GB. The two drains cross the window on different
-metals (A on met2, B on met2 and met3). Two variants were extracted with
-``signoff extract`` on the same day and not kept:
+The drains of a common-centroid pair must carry equal capacitance, because the
+pair integrates on them. The own check ``severn.checks.capacitance`` (run by
+``make test`` as ``make balance``) reads the netlists that ``signoff extract``
+writes and fails when the totals of DA and DB differ by more than 10 aF, the
+bound that the sense amplifier places on DP and DN.
+
+Without compensation, drain B carried 71 aF more than drain A in
+matched_pair_cc_n, and swapping the two drains' metals moved the same
+difference to drain A. It follows drain B's met3 crossing and via2 stacks. Two
+via2 stacks on drain A at the mirrored places overshot to 37 aF the other way
+and broke the met3 minimum area. A met2 stub of 0.34 um on the outer end of
+each of drain A's row segments was kept. It leaves the cell point-symmetric.
+The table gives the totals of the ``make test`` run of 2026-12-24.
 
 .. list-table::
    :header-rows: 1
 
-   * - variant
-     - DA (fF)
-     - DB (fF)
-   * - drain A on met3 and drain B on met2
-     - 1.776
-     - 1.708
-   * - drain B on met3, with two via2 stacks on drain A at the mirrored places
-     - 1.852
-     - 1.815
+   * - cell
+     - DA (aF)
+     - DB (aF)
+     - difference (aF)
+   * - matched_pair_cc_n
+     - 1780.4
+     - 1777.9
+     - +2.5
+   * - matched_pair_cc_p
+     - 1814.0
+     - 1818.2
+     - -4.1
+   * - matched_pair_cc_n_std
+     - 1443.1
+     - 1441.2
+     - +1.9
 
-The difference follows the met3 crossing and its via2 stacks, and each added
-stack put about 70 aF on drain A. The second variant also broke the met3 minimum area.
-The capacitance bound of the sense amplifier is 10 aF on DP and DN, so its input
-pair needs a balanced drain crossing. The net-pair capacitance check is not
-built yet and is listed.
+The planted fault ``drain_stub_removed`` takes the stub away, and the check
+must then fail. The gates are not balanced. GA carries 30 aF more than GB in
+matched_pair_cc_n, and GB 88 aF more than GA in matched_pair_cc_n_std, which
+is small against a bitline but is listed with the sense amplifier layout.

@@ -11,6 +11,11 @@ from severn.tech import rule
 LICON = rule("licon_size")
 HALF_LICON = LICON // 2
 TAP_TO_DIFF = 340          # over difftap.3, so both implants stay 0.09 um apart
+
+# Drain B's met3 crossing and via2 stacks carry about 70 aF more than drain
+# A's met2 one. A met2 stub on each of drain A's row segments, tuned on the
+# extracted netlists, makes that up, and the capacitance check holds it.
+DRAIN_A_STUB = 340
 M1_SPACE = rule("m1_space")
 M2_SPACE = rule("m2_space")
 
@@ -103,6 +108,10 @@ def draw_common_centroid(canvas, pair):
             for x in xs:
                 via1(canvas, x, row.y_center)
             hwire(canvas, "met2", min(xs), max(xs), row.y_center, M2_WIRE)
+            if net == "DA":
+                outer = max(xs, key=abs)
+                hwire(canvas, "met2", outer, outer + (DRAIN_A_STUB if outer > 0 else -DRAIN_A_STUB),
+                      row.y_center, M2_WIRE)
             inner = min(xs, key=abs)
             segments[(row is upper, net)] = inner
 

@@ -44,6 +44,7 @@ items, `signoff/pending`, which CI prints at the end of every run.
 | `src/severn/plan.py` | nets of every gate and strip, read by both views |
 | `src/severn/layout/` | finger-row drawer (`mos.py`), guard ring, matched pair |
 | `src/severn/schematic/` | Hdl21 generators |
+| `src/severn/checks/` | own checks on what signoff does not judge, such as capacitance balance |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere |
 | `doc/` | design review, primitive report |
