@@ -2,9 +2,15 @@
 # conftest.py    Built cells for the tests
 # ----------------------------------------------------------------------------
 
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from severn import layout, params
+
+ROOT = Path(__file__).resolve().parents[1]
+HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
 
 @pytest.fixture(scope="session")
@@ -20,3 +26,14 @@ def written(cells, tmp_path_factory):
         paths[name] = folder / f"{name}.gds"
         canvas.write(paths[name])
     return paths
+
+
+@pytest.fixture(scope="session")
+def netlists(tmp_path_factory):
+    """Every cell's netlist, written by the Hdl21 venv."""
+    folder = tmp_path_factory.mktemp("spice")
+    assert HDL21_PYTHON.exists(), "the hdl21 venv is missing; run make venv"
+    run = subprocess.run([str(HDL21_PYTHON), "-m", "severn.schematic", str(folder)],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 0, run.stderr
+    return {name: (folder / f"{name}.spice").read_text() for name in params.CELLS}

@@ -7,6 +7,7 @@ import pytest
 
 from severn import params, plan
 from severn.layout import matched_pair
+from shapes import difference, turned
 
 COLUMN_PITCH = 5000       # nm, design review R9
 CENTROID = [n for n, c in params.CELLS.items()
@@ -52,24 +53,14 @@ def test_common_centroid_gates_lie_on_the_drawn_gates(cells, name):
 @pytest.mark.parametrize("name", CENTROID)
 def test_common_centroid_equals_its_rotation(cells, name):
     canvas = cells[name]
-    box = canvas.cell.bbox()
-    centre = box.center()
-    turn = db.Trans(db.Trans.R180, 2 * centre.x, 2 * centre.y)
-    for layer in canvas._index:
-        if layer.endswith(".label"):
-            continue
-        shapes = canvas.region(layer)
-        assert (shapes ^ shapes.transformed(turn)).is_empty(), layer
+    assert difference(canvas, turned(canvas)) == {}
 
 
 def test_rotation_check_sees_a_moved_gate(cells):
     canvas = matched_pair.build("moved", params.CELLS["matched_pair_cc_n"])
     row = canvas.rows[0]
     canvas.box("poly", row.gate_x[1] - 200, row.y_bottom, row.gate_x[1] - 175, row.y_top)
-    shapes = canvas.region("poly")
-    centre = canvas.cell.bbox().center()
-    turn = db.Trans(db.Trans.R180, 2 * centre.x, 2 * centre.y)
-    assert not (shapes ^ shapes.transformed(turn)).is_empty()
+    assert set(difference(canvas, turned(canvas))) == {"poly"}
 
 
 def test_common_centroid_rows_are_ab_over_ba(cells):

@@ -2,46 +2,12 @@
 # test_schematic.py    Hdl21 netlists of every cell
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from netlist_text import instances, ports
 from severn import params
-
-ROOT = Path(__file__).resolve().parents[1]
-HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
-
-
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("spice")
-    assert HDL21_PYTHON.exists(), "the hdl21 venv is missing; run make venv"
-    run = subprocess.run([str(HDL21_PYTHON), "-m", "severn.schematic", str(folder)],
-                         capture_output=True, text=True, cwd=ROOT)
-    assert run.returncode == 0, run.stderr
-    return {name: (folder / f"{name}.spice").read_text() for name in params.CELLS}
-
-
-def instances(text):
-    """(name, nets, model, parameters) of every x line with its + lines."""
-    found = []
-    for block in re.split(r"\n(?=x)", text):
-        if not block.startswith("x"):
-            continue
-        lines = block.split("\n")
-        name = lines[0].strip()
-        nets = lines[1].lstrip("+ ").split()
-        model = lines[2].lstrip("+ ").strip()
-        found.append((name, nets, model, lines[3]))
-    return found
-
-
-def ports(text):
-    match = re.search(r"\.SUBCKT (\S+)\n\+ ([^\n]*)", text)
-    return match.group(1), match.group(2).split()
 
 
 @pytest.mark.parametrize("name", [n for n, c in params.CELLS.items() if isinstance(c, params.MatchedPair)])

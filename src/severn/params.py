@@ -14,6 +14,21 @@ def to_nm(value_um, what):
     return nm
 
 
+def check_device(device, w, l):
+    dev = tech.device(device)
+    if w <= 0:
+        raise ValueError(f"w = {w} um: a finger width must be positive")
+    for name, value in (("w", w), ("l", l)):
+        nm = to_nm(value, name)
+        if nm % (2 * tech.GRID):
+            raise ValueError(f"{name} = {value} um must be a multiple of 10 nm to centre on the grid")
+    if to_nm(w, "w") < dev.w_min:
+        raise ValueError(f"w = {w} um is below the {dev.name} minimum of {dev.w_min / 1000} um")
+    if to_nm(l, "l") < dev.l_min:
+        raise ValueError(f"l = {l} um is below the {dev.name} minimum of {dev.l_min / 1000} um")
+    return dev
+
+
 # ------------------------------- matched pair -------------------------------
 
 STYLES = ("interdigitated", "common_centroid")
@@ -30,22 +45,13 @@ class MatchedPair:
     dummies: int = 1         # dummy gates at each end of a row
 
     def __post_init__(self):
-        dev = tech.device(self.device)
+        check_device(self.device, self.w, self.l)
         if self.style not in STYLES:
             raise ValueError(f"style {self.style!r} is not one of {', '.join(STYLES)}")
         if not isinstance(self.fingers, int) or self.fingers < 1:
             raise ValueError(f"fingers = {self.fingers!r}: a device needs at least one finger")
         if not isinstance(self.dummies, int) or self.dummies < 1:
             raise ValueError(f"dummies = {self.dummies!r}: a matched row needs a dummy at each end")
-        if self.w <= 0:
-            raise ValueError(f"w = {self.w} um: a finger width must be positive")
-        if self.w_nm < dev.w_min:
-            raise ValueError(f"w = {self.w} um is below the {dev.name} minimum of {dev.w_min / 1000} um")
-        if self.l_nm < dev.l_min:
-            raise ValueError(f"l = {self.l} um is below the {dev.name} minimum of {dev.l_min / 1000} um")
-        for name, value in (("w", self.w_nm), ("l", self.l_nm)):
-            if value % (2 * tech.GRID):
-                raise ValueError(f"{name} = {value / 1000} um must be a multiple of 10 nm to centre on the grid")
 
         if self.style == "common_centroid":
             if self.order:
@@ -119,6 +125,131 @@ class GuardRing:
         return "VSS" if self.kind == "ptap" else "VDD"
 
 
+# --------------------------- cross-coupled pair -----------------------------
+
+CROSS_STYLES = ("common_centroid", "interdigitated", "stacked")
+
+
+@dataclass(frozen=True)
+class CrossCoupledPair:
+    """Device A has its drain on X and its gate on Y, device B the reverse.
+    The stacked style has separate sources SA and SB, one device a row."""
+    device: str
+    w: float                 # um, one finger
+    l: float                 # um
+    fingers: int = 2         # per device
+    style: str = "common_centroid"
+    dummies: int = 1
+
+    def __post_init__(self):
+        check_device(self.device, self.w, self.l)
+        if self.style not in CROSS_STYLES:
+            raise ValueError(f"style {self.style!r} is not one of {', '.join(CROSS_STYLES)}")
+        if not isinstance(self.dummies, int) or self.dummies < 1:
+            raise ValueError(f"dummies = {self.dummies!r}: a matched row needs a dummy at each end")
+        allowed = {"common_centroid": (2,), "interdigitated": (1, 2), "stacked": (1,)}[self.style]
+        if self.fingers not in allowed:
+            raise ValueError(f"fingers = {self.fingers!r}: the {self.style} cross-coupled pair draws "
+                             f"{' or '.join(str(n) for n in allowed)} a device")
+
+    @property
+    def w_nm(self):
+        return to_nm(self.w, "w")
+
+    @property
+    def l_nm(self):
+        return to_nm(self.l, "l")
+
+    @property
+    def polarity(self):
+        return tech.device(self.device).polarity
+
+    @property
+    def rail(self):
+        return "VSS" if self.polarity == "n" else "VDD"
+
+    @property
+    def separate_sources(self):
+        return self.style == "stacked"
+
+    @property
+    def ports(self):
+        sources = ("SA", "SB") if self.separate_sources else ("S",)
+        return ("X", "Y") + sources + (self.rail,)
+
+
+# ------------------------------ current mirror ------------------------------
+
+@dataclass(frozen=True)
+class CurrentMirror:
+    """Reference R with gate and drain on REF, output O on OUT, both on S.
+    A unit is two fingers that share a drain strip, so R has two fingers
+    and O has 2 N."""
+    device: str
+    w: float                 # um, one finger
+    l: float                 # um
+    ratio: int = 1           # N of 1:N
+    dummies: int = 1
+
+    def __post_init__(self):
+        check_device(self.device, self.w, self.l)
+        if not isinstance(self.ratio, int) or isinstance(self.ratio, bool) or self.ratio < 1:
+            raise ValueError(f"ratio = {self.ratio!r}: a 1:N mirror needs a whole N of at least 1")
+        if not isinstance(self.dummies, int) or self.dummies < 1:
+            raise ValueError(f"dummies = {self.dummies!r}: a matched row needs a dummy at each end")
+
+    @property
+    def w_nm(self):
+        return to_nm(self.w, "w")
+
+    @property
+    def l_nm(self):
+        return to_nm(self.l, "l")
+
+    @property
+    def polarity(self):
+        return tech.device(self.device).polarity
+
+    @property
+    def rail(self):
+        return "VSS" if self.polarity == "n" else "VDD"
+
+    @property
+    def ports(self):
+        return ("REF", "OUT", "S", self.rail)
+
+
+# -------------------------------- dummy rows --------------------------------
+
+@dataclass(frozen=True)
+class WithDummyRows:
+    """A device group with full rows of dummy gates above and below it, on
+    the group's pitch and finger width, inside one guard ring."""
+    group: object
+    above: int = 1
+    below: int = 1
+
+    def __post_init__(self):
+        if self.group is None:
+            raise ValueError("a dummy row needs a device group to stand beside")
+        if not isinstance(self.group, MatchedPair):
+            raise ValueError(f"dummy rows are drawn beside a matched pair, not a {type(self.group).__name__}")
+        for name, count in (("above", self.above), ("below", self.below)):
+            if count not in (0, 1) or isinstance(count, bool):
+                raise ValueError(f"{name} = {count!r}: a side holds 0 or 1 dummy row, "
+                                 "because the row's plate runs out to the ring")
+        if self.above + self.below == 0:
+            raise ValueError("a group with dummy rows needs at least one of them")
+
+    @property
+    def rail(self):
+        return self.group.rail
+
+    @property
+    def polarity(self):
+        return self.group.polarity
+
+
 # --------------------------------- instances --------------------------------
 
 CELLS = {
@@ -127,6 +258,14 @@ CELLS = {
     "matched_pair_id_n": MatchedPair("nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, style="interdigitated", order="ABBA"),
     "matched_pair_cc_n_std": MatchedPair("nfet_01v8", w=0.84, l=0.15, fingers=2, style="common_centroid"),
     "matched_pair_id_p_std": MatchedPair("pfet_01v8", w=1.0, l=0.15, fingers=2, style="interdigitated", order="ABBA"),
+    "cross_coupled_cc_n": CrossCoupledPair("nfet_01v8_lvt", w=0.5, l=0.35, fingers=2, style="common_centroid"),
+    "cross_coupled_cc_p": CrossCoupledPair("pfet_01v8_lvt", w=0.5, l=0.35, fingers=2, style="common_centroid"),
+    "cross_coupled_id_n": CrossCoupledPair("nfet_01v8_lvt", w=0.5, l=0.35, fingers=2, style="interdigitated"),
+    "cross_coupled_ab_n": CrossCoupledPair("nfet_01v8_lvt", w=1.0, l=0.35, fingers=1, style="interdigitated"),
+    "cross_coupled_split_n": CrossCoupledPair("nfet_01v8_lvt", w=1.0, l=0.35, fingers=1, style="stacked"),
+    "current_mirror_n_1to2": CurrentMirror("nfet_01v8_lvt", w=1.0, l=0.5, ratio=2),
+    "current_mirror_p_1to4": CurrentMirror("pfet_01v8_lvt", w=1.0, l=0.5, ratio=4),
+    "input_pair_rows":   WithDummyRows(MatchedPair("nfet_01v8_lvt", w=1.25, l=0.35, fingers=2, style="common_centroid")),
     "guard_ring_ptap":   GuardRing("ptap", inner_w=3.0, inner_h=2.0),
     "guard_ring_ntap":   GuardRing("ntap", inner_w=3.0, inner_h=2.0),
 }

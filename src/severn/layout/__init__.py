@@ -2,17 +2,28 @@
 # __init__.py    klayout.db views of every cell
 # ----------------------------------------------------------------------------
 
+import importlib
+
 from severn import params
-from severn.layout import guard_ring, matched_pair
+
+MODULES = {
+    params.MatchedPair:      "matched_pair",
+    params.CrossCoupledPair: "cross_coupled",
+    params.CurrentMirror:    "current_mirror",
+    params.WithDummyRows:    "dummy_rows",
+    params.GuardRing:        "guard_ring",
+}
+
+
+def generator(cell):
+    if type(cell) not in MODULES:
+        raise TypeError(f"no layout generator for {type(cell).__name__}")
+    return importlib.import_module(f"severn.layout.{MODULES[type(cell)]}").build
 
 
 def build(name, kit="sky130A"):
     cell = params.CELLS[name]
-    if isinstance(cell, params.MatchedPair):
-        return matched_pair.build(name, cell, kit)
-    if isinstance(cell, params.GuardRing):
-        return guard_ring.build(name, cell, kit)
-    raise TypeError(f"no layout generator for {type(cell).__name__}")
+    return generator(cell)(name, cell, kit)
 
 
 def footprint(name, kit="sky130A"):

@@ -36,6 +36,23 @@ def ring_for(canvas, pair, content, top_clear, bottom_clear, rows):
     return inner, outer
 
 
+def ring_around(canvas, pair, rows, extra):
+    """Ring clear of every row's pads and of the boxes in extra (met1 that
+    is not a pad), with the dummies' outer pads tied to it."""
+    boxes = [b for row in rows for b in row.heads.values() if b] + list(extra)
+    top_clear = max(b[3] for b in boxes) + M1_SPACE
+    bottom_clear = min(b[1] for b in boxes) - M1_SPACE
+    content = (min(r.x_left for r in rows), min(r.y_bottom for r in rows),
+               max(r.x_right for r in rows), max(r.y_top for r in rows))
+    inner, outer = ring_for(canvas, pair, content, top_clear, bottom_clear, rows)
+    for row in rows:
+        tie_dummies(canvas, row, "top", inner[3], pair.rail)
+        tie_dummies(canvas, row, "bottom", inner[1], pair.rail)
+    canvas.label("met1", pair.rail, 0, outer[3] - guard_ring.TAP // 2)
+    canvas.inner = inner
+    return outer
+
+
 def tie_dummies(canvas, row, end, ring_edge, rail):
     for i, net in enumerate(row.gate_nets):
         box = row.heads.get((end, i))
@@ -50,7 +67,7 @@ def tie_dummies(canvas, row, end, ring_edge, rail):
 
 # ----------------------------- common centroid ------------------------------
 
-def draw_common_centroid(canvas, pair):
+def draw_common_centroid(canvas, pair, ring=True):
     """Rows AB over BA. The gates and drains cross between the rows in a
     point-symmetric window: gate A in poly and gate B in li1, drain A on
     met2 and drain B on met3."""
@@ -134,15 +151,6 @@ def draw_common_centroid(canvas, pair):
     hwire(canvas, "met3", xb_up, xb_low, 0, m3)
     vwire(canvas, "met3", xb_low, 0, -lift, m3)
 
-    # ring, clear of the gate pads
-    pads = [b for b in upper.heads.values() if b] + [b for b in lower.heads.values() if b]
-    top_clear = max(b[3] for b in pads) + M1_SPACE
-    bottom_clear = min(b[1] for b in pads) - M1_SPACE
-    content = (upper.x_left, lower.y_bottom, upper.x_right, upper.y_top)
-    inner, outer = ring_for(canvas, pair, content, top_clear, bottom_clear, [upper, lower])
-    tie_dummies(canvas, upper, "top", inner[3], rail)
-    tie_dummies(canvas, lower, "bottom", inner[1], rail)
-
     # ports
     canvas.label("met2", "DA", xa_up, upper.y_center)
     canvas.label("met2", "DB", xb_up, upper.y_center)
@@ -151,13 +159,14 @@ def draw_common_centroid(canvas, pair):
     canvas.label("met1", "GA", (ga[0] + ga[2]) // 2, (ga[1] + ga[3]) // 2)
     canvas.label("met1", "GB", (gb[0] + gb[2]) // 2, (gb[1] + gb[3]) // 2)
     canvas.label("met1", "S", x_s, 0)
-    canvas.label("met1", rail, 0, outer[3] - guard_ring.TAP // 2)
-    return [upper, lower], outer
+    if not ring:
+        return [upper, lower], None
+    return [upper, lower], ring_around(canvas, pair, [upper, lower], [])
 
 
 # ------------------------------ interdigitated ------------------------------
 
-def draw_interdigitated(canvas, pair):
+def draw_interdigitated(canvas, pair, ring=True):
     """One row in the asked gate order. Drains and source are joined by met2
     tracks over the row, gates by two met2 tracks in each head band."""
     w, l = pair.w_nm, pair.l_nm
@@ -198,13 +207,6 @@ def draw_interdigitated(canvas, pair):
             hwire(canvas, "met2", min(xs), max(xs), y, M2_WIRE)
             gates[(end, net)] = (xs[0], y)
 
-    top_clear = gates[("top", "GB")][1] + VIA1_PAD[1] // 2 + M1_SPACE
-    bottom_clear = gates[("bottom", "GB")][1] - VIA1_PAD[1] // 2 - M1_SPACE
-    content = (row.x_left, row.y_bottom, row.x_right, row.y_top)
-    inner, outer = ring_for(canvas, pair, content, top_clear, bottom_clear, [row])
-    tie_dummies(canvas, row, "top", inner[3], pair.rail)
-    tie_dummies(canvas, row, "bottom", inner[1], pair.rail)
-
     for net, (x, y) in tracks.items():
         canvas.label("met2", net, x, y)
     for net in ("DA", "DB", "S"):
@@ -214,8 +216,11 @@ def draw_interdigitated(canvas, pair):
     for net in ("GA", "GB"):
         x, y = gates[("top", net)]
         canvas.label("met2", net, x, y)
-    canvas.label("met1", pair.rail, 0, outer[3] - guard_ring.TAP // 2)
-    return [row], outer
+    if not ring:
+        return [row], None
+    tracks_out = [(x - VIA1_PAD[0] // 2, y - VIA1_PAD[1] // 2, x + VIA1_PAD[0] // 2, y + VIA1_PAD[1] // 2)
+                  for x, y in (gates[("top", "GB")], gates[("bottom", "GB")])]
+    return [row], ring_around(canvas, pair, [row], tracks_out)
 
 
 def build(name, pair: params.MatchedPair, kit="sky130A"):

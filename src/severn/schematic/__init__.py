@@ -2,15 +2,22 @@
 # __init__.py    Hdl21 views of every cell
 # ----------------------------------------------------------------------------
 
+import importlib
+
 from severn import params
+
+MODULES = {
+    params.MatchedPair:      "matched_pair",
+    params.CrossCoupledPair: "cross_coupled",
+    params.CurrentMirror:    "current_mirror",
+    params.WithDummyRows:    "dummy_rows",
+    params.GuardRing:        "guard_ring",
+}
 
 
 def build(name):
-    from severn.schematic import guard_ring, matched_pair
-
     cell = params.CELLS[name]
-    if isinstance(cell, params.MatchedPair):
-        return matched_pair.generate(name, cell)
-    if isinstance(cell, params.GuardRing):
-        return guard_ring.generate(name, cell)
-    raise TypeError(f"no schematic generator for {type(cell).__name__}")
+    if type(cell) not in MODULES:
+        raise TypeError(f"no schematic generator for {type(cell).__name__}")
+    module = importlib.import_module(f"severn.schematic.{MODULES[type(cell)]}")
+    return module.generate(name, cell)
