@@ -61,10 +61,19 @@ def compare(found, first, second, limit=LIMIT_AF):
     return difference, abs(difference) <= limit
 
 
-def balanced_nets():
-    """(cell, net, net) of every pair of nets that must carry equal load."""
-    return [(name, "DA", "DB") for name, cell in params.CELLS.items()
-            if isinstance(cell, params.MatchedPair) and cell.style == "common_centroid"]
+def balanced_nets(cells=None):
+    """(cell, net, net) of every pair of nets that must carry equal load.
+    The ABBA cross-coupled pair is left out: its X holds four drain strips
+    against Y's one, so the two are not drawn to match."""
+    found = []
+    for name, cell in (cells or params.CELLS).items():
+        if isinstance(cell, params.WithDummyRows):
+            cell = cell.group
+        if isinstance(cell, params.MatchedPair) and cell.style == "common_centroid":
+            found.append((name, "DA", "DB"))
+        elif isinstance(cell, params.CrossCoupledPair) and (cell.style != "interdigitated" or cell.fingers == 1):
+            found.append((name, "X", "Y"))
+    return found
 
 
 def main(argv):
