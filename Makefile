@@ -12,7 +12,7 @@ CONFIG  := signoff/sram16.toml
 # patched copy of the project runs its own code.
 export PYTHONPATH := src
 
-.PHONY: all venv netlists layouts balance signoff test clean
+.PHONY: all venv netlists layouts pictures balance signoff test clean
 
 all: venv netlists layouts signoff
 
@@ -39,6 +39,11 @@ netlists: venv
 
 layouts: venv
 	$(VENV)/bin/python -m severn.layout $(BUILD)/gds
+
+# -------------------------------- pictures ----------------------------------
+
+pictures: layouts
+	$(VENV)/bin/python -m severn.views.pictures $(BUILD)/gds doc/pictures
 
 # ------------------------------- own checks ---------------------------------
 

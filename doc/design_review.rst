@@ -32,10 +32,14 @@ that covers it. A test that is not built yet is named as such.
        inside them, the common-centroid group held to its 180 degree
        rotation, and a net-pair capacitance check (OUTP/OUTN and DP/DN within
        10 aF).
-     - The rotation test of the common-centroid pairs
-       (``tests/test_matched_pair.py``), and the capacitance check on their
-       drains (``make balance``) with its planted fault drain_stub_removed.
-       The matching check and the sense amplifier layout are not built yet.
+     - The rotation tests of the common-centroid matched and cross-coupled
+       pairs (``tests/test_matched_pair.py``, ``tests/test_cross_coupled.py``),
+       the mirror test of the one-row cross-coupled pair, equal outside its
+       declared window and different inside it, with the window's own checks
+       (``tests/test_cross_coupled.py``), and the capacitance check on DA/DB
+       and X/Y (``make balance``) with its planted faults drain_stub_removed
+       and y_stub_removed. The matching check and the sense amplifier layout
+       are not built yet.
    * - R2
      - End dummies tied to the rail short DP, DN or the tail, or leave an
        extra device that LVS reports.
@@ -44,9 +48,14 @@ that covers it. A test that is not built yet is named as such.
        terminal's net. Signoff's LVS drops a dummy only when gate, source and
        drain are one net, so the schematic holds these dummies as devices and
        LVS matches each of them.
-     - ``signoff run`` LVS of matched_pair_cc_n, matched_pair_cc_p and
-       matched_pair_id_n, ``tests/test_mos.py`` (the drawer's record and the
-       met1 tie to the ring), ``tests/test_schematic.py`` (dummy terminals).
+     - ``signoff run`` LVS of every listed cell, with end dummies on drains,
+       on X and Y, on SA and SB, on S and on REF; ``tests/test_mos.py`` (the
+       drawer's record and the met1 tie to the ring),
+       ``tests/test_cross_coupled.py`` (every end dummy shares one net),
+       ``tests/test_schematic.py`` and ``tests/test_current_mirror.py``
+       (dummy terminals). Dummy rows, whose gates and strips are all on the
+       rail, are dropped by LVS: ``tests/test_dummy_rows.py`` and the LVS of
+       input_pair_rows.
    * - R3
      - A StrongARM at a 1.15 V input common mode refers its latch mismatch to
        the input at a weight near 1 (15 to 22 mV sigma).

@@ -6,27 +6,71 @@ Primitives
 =========
 
 Every primitive is drawn by one finger-row drawer, ``severn.layout.mos``. A
-row places its gates on a fixed contacted pitch (0.64 um at L = 0.35 um), with
-shared source and drain strips between them. Each strip carries a column of
-licon and mcon at a 0.36 um pitch under a li1 strip and a 0.26 um met1 strip,
-which also holds a via1. A contacted gate end holds licon, a li1 pad, mcon and
-a 0.26 um by 0.32 um met1 pad, under a shared npc band. At L = 0.15 um the pitch
-is 0.52 um, and the strip met1 of an n row stops 10 nm short of the diffusion
-edge to keep 0.14 um from the pads. The row draws its own
-nsdm or psdm (0.125 um past the diffusion) and, for lvt devices, lvtn (0.18 um
-past the gates). The guard ring draws the nwell of p devices.
+row places its gates on a fixed contacted pitch (0.64 um at L = 0.35 um, 0.79 um
+at L = 0.5 um), with shared source and drain strips between them. Each strip
+carries a column of licon and mcon at a 0.36 um pitch under a li1 strip and a
+0.26 um met1 strip, which also holds a via1. A contacted gate end holds licon,
+a li1 pad, mcon and a 0.26 um by 0.32 um met1 pad, under a shared npc band. At
+L = 0.15 um the pitch is 0.52 um, and the strip met1 of an n row stops 10 nm
+short of the diffusion edge to keep 0.14 um from the pads. The row draws its
+own nsdm or psdm (0.125 um past the diffusion), lvtn for lvt devices (0.18 um
+past the gates) and, for p devices, an nwell. The guard ring draws the nwell
+around the whole of a p cell.
 
 Every row ends in a dummy gate on each side. A dummy's gate is on the rail
 (VSS for n, VDD for p), tied on met1 to the guard ring, and both of its strips
 are on the net of the strip that it shares. The schematic view holds these
 dummies as devices, because signoff's LVS drops a dummy only when its gate,
-source and drain are one net.
+source and drain are one net. A dummy row, whose gates and strips are all on
+the rail, is the exception: LVS drops it, and the schematic leaves it out.
+
+Each generator takes one frozen parameter record from ``severn.params`` and
+writes both views from it: ``python -m severn.schematic OUT`` and
+``python -m severn.layout OUT``. Sizes are in um, W per finger.
 
 2. Matched pair
 ===============
 
 The pair has a shared source S, drains DA and DB, gates GA and GB and the rail
-as its bulk. It is drawn in one of two styles.
+as its bulk. Its parameters are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - values
+   * - device
+     - nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
+   * - w, l
+     - finger width and length, each a multiple of 10 nm, at or above the
+       device minimum
+   * - fingers
+     - per device; 2 for the common-centroid style
+   * - style
+     - common_centroid or interdigitated
+   * - order
+     - interdigitated gate order such as ABBA; the two gates beside a drain
+       strip belong to one device
+   * - dummies
+     - dummy gates at each end of a row, at least 1
+
+The pair's ports are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - function
+   * - DA, DB
+     - drains
+   * - GA, GB
+     - gates
+   * - S
+     - common source
+   * - VSS or VDD
+     - bulk and guard ring
+
+The two styles are drawn as follows.
 
 .. list-table::
    :header-rows: 1
@@ -50,14 +94,139 @@ contacted at its inner ends inside the window, and gate A runs through the
 window in poly from one finger to the other, so both gate straps are contacted
 at both of their ends.
 
-3. Signed-off instances
+3. Cross-coupled pair
+=====================
+
+Device A has its drain on X and its gate on Y, and device B the reverse. The
+pair's parameters are those of the matched pair without the order, with these
+styles and finger counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - style
+     - fingers a device
+     - rows
+     - symmetry
+   * - common_centroid
+     - 2
+     - AB over BA, one finger a row
+     - equals its 180 degree rotation
+   * - interdigitated
+     - 1
+     - one AB row
+     - equals its mirror image outside its window
+   * - interdigitated
+     - 2
+     - one ABBA row
+     - equals its mirror image, with no window
+   * - stacked
+     - 1
+     - A over B, each on its own source
+     - equals its 180 degree rotation with X and Y exchanged
+
+The ports are X, Y and the rail, with the common source S, or SA and SB for
+the stacked style.
+
+In the common-centroid pair both gates are contacted at their inner ends,
+inside a window between the rows. X crosses the window on met1 from B's pads
+to a bar on the centre line and drops to met2 1.25 pitches out, on its way to
+the outer X drain strips. Y leaves A's pads on via1 and runs on met2 to the
+outer Y strips, with a met2 link through the centre from row to row. The
+source passes over both on met3. The window is part of the generator's record
+(``canvas.window``), and outside it each row is the mirror image of the other
+with X and Y exchanged. Because met1 carries more capacitance than met2, the
+outer Y drain strip runs on 0.16 um into the window as a balancing stub.
+
+The one-row AB pair is the upper half of the common-centroid crossing, drawn
+under its row. Its ring keeps 0.4 um more from X's bar, which would otherwise
+couple to the ring alone, and its Y stub is 0.75 um long.
+
+In an ABBA row each device maps onto itself in the mirror, so no crossing is
+needed. B's gates are joined over the row to A's drains on met2, A's gates
+under the row to B's drain, and the source runs over the row on met3. X then
+holds four drain strips against Y's one (X carries 1770 aF of wiring against
+Y's 1274 aF in the extraction of the ``make test`` run of 2026-12-24), so this
+style suits a pair whose drains are not a latch's balanced nodes.
+
+The stacked pair is the series-switch form of design review V5. A row holding
+both devices would need a gate between two different nets, so each device has
+a row of its own with its end dummies. Each gate leaves its pad on met1 to one
+side and drops into the other row's drain strip, and the cell equals its 180
+degree rotation with X and Y exchanged, which makes the two nets' wiring equal.
+
+A window must lie inside the cell and be centred on its vertical axis;
+``check_window`` refuses any other.
+
+4. Current mirror
+=================
+
+The reference R has its gate and drain on REF, and the output O its drain on
+OUT. A unit is two fingers that share a drain strip, so R has two fingers and
+O has 2N. The devices are interleaved in one row on a common source, with R
+in the centre for an even N and split over the two ends of the row for an odd
+N, so R's centroid lies on O's. The parameters are device, w, l, ratio (N, a
+whole number of at least 1) and dummies. The ports are REF, OUT, S and the
+rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - gate order
+     - row starts on
+   * - 1
+     - ROOR
+     - REF
+   * - 2
+     - OORROO
+     - S
+   * - 3
+     - ROOOOOOR
+     - REF
+   * - 4
+     - OOOORROOOO
+     - S
+
+Every gate is contacted at its top end, and the active pads are joined on a
+met1 bar. The source strips run down out of the diffusion onto a met1 bar
+below the row, the OUT strips are joined by a met2 track over the row, and
+each REF strip rises on met2 to a via1 on the gate bar. For an odd N that via
+lands on the nearest active pad, because the end REF strip is only 0.135 um
+from a dummy pad. The cell equals its mirror image about its vertical axis.
+
+5. Dummy rows
+=============
+
+A dummy row is a full row of dummy gates beside a device group, at the group's
+poly pitch and finger width, with as many gates as the group's row, so it spans
+the group. It stands on its own diffusion island, with every gate and strip on
+the group's rail. The gates are contacted on the side away from the group, and
+one met1 plate joins the strips and the pads to the guard ring.
+
+The helper ``WithDummyRows`` takes a matched pair and draws it with a dummy row
+above, below or both (0 or 1 on each side) inside one guard ring. A dummy row
+stands clear of the group's gate contacts by poly.2 from its end caps, by m1.2
+from its strips and by licon.14 from its diffusion. The group's own end dummies,
+whose outer pads then face a dummy row, are tied to the ring's sides instead.
+
+6. Guard ring
+=============
+
+A ring is a closed band of tap 0.29 um wide with li1 and met1 over its whole
+length, contacted along every side, in psdm (p-tap, on VSS) or in nsdm and
+nwell (n-tap, on VDD). Its parameters are the kind and the clear opening. A
+bare ring holds no device, which signoff's LVS refuses, so the rings are
+written and tested but signed off only inside the other cells.
+
+7. Signed-off instances
 =======================
 
-The pairs below are listed in ``signoff/sram16.toml``, with the sizes of
-``severn.params``. The drawn widths and heights are the cell bounding boxes,
-implants and nwell included, of ``make layouts`` on 2026-12-24. The areas and
-extracted wiring capacitances are the figures of the ``signoff run`` of
-``make test`` on the same day.
+The cells below are listed in ``signoff/sram16.toml`` with the sizes of
+``severn.params``. Width and height are the cell's bounding box, implants and
+nwell included, from ``make layouts``. The area and the extracted wiring are
+the figures of the ``signoff run`` of ``make test`` on 2026-12-24, in which
+every cell passed both DRC engines, LVS with pins and sizes, and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -75,14 +244,14 @@ extracted wiring capacitances are the figures of the ``signoff run`` of
      - 2
      - 4.37 x 6.19
      - 27.05
-     - 5.18
+     - 5.25
    * - matched_pair_cc_p
      - pfet_01v8_lvt
      - 1.25, 0.35
      - 2
      - 4.48 x 6.46
      - 28.94
-     - 10.25
+     - 10.33
    * - matched_pair_id_n
      - nfet_01v8_lvt
      - 1.0, 0.35
@@ -96,7 +265,7 @@ extracted wiring capacitances are the figures of the ``signoff run`` of
      - 2
      - 3.89 x 5.17
      - 20.11
-     - 4.26
+     - 4.33
    * - matched_pair_id_p_std
      - pfet_01v8
      - 1.0, 0.15
@@ -104,63 +273,225 @@ extracted wiring capacitances are the figures of the ``signoff run`` of
      - 5.04 x 4.14
      - 20.87
      - 7.91
+   * - cross_coupled_cc_n
+     - nfet_01v8_lvt
+     - 0.5, 0.35
+     - 2
+     - 4.37 x 4.47
+     - 19.53
+     - 3.73
+   * - cross_coupled_cc_p
+     - pfet_01v8_lvt
+     - 0.5, 0.35
+     - 2
+     - 4.48 x 4.76
+     - 21.32
+     - 7.57
+   * - cross_coupled_id_n
+     - nfet_01v8_lvt
+     - 0.5, 0.35
+     - 2 (ABBA)
+     - 5.65 x 2.53
+     - 14.29
+     - 3.11
+   * - cross_coupled_ab_n
+     - nfet_01v8_lvt
+     - 1.0, 0.35
+     - 1 (AB)
+     - 4.37 x 3.85
+     - 16.82
+     - 2.11
+   * - cross_coupled_split_n
+     - nfet_01v8_lvt
+     - 1.0, 0.35
+     - 1 (stacked)
+     - 3.73 x 5.23
+     - 19.51
+     - 2.50
+   * - current_mirror_n_1to2
+     - nfet_01v8_lvt
+     - 1.0, 0.5
+     - R 2, O 4
+     - 8.13 x 3.03
+     - 24.63
+     - 5.09
+   * - current_mirror_p_1to4
+     - pfet_01v8_lvt
+     - 1.0, 0.5
+     - R 2, O 8
+     - 11.40 x 3.22
+     - 36.71
+     - 14.38
+   * - input_pair_rows
+     - nfet_01v8_lvt
+     - 1.25, 0.35
+     - 2, with a dummy row above and below
+     - 4.37 x 10.25
+     - 44.79
+     - 5.24
 
-The five pairs, one or more of each of the drawer's four devices, pass both
-DRC engines and LVS with pins and sizes. The bare
-rings ``guard_ring_ptap`` and ``guard_ring_ntap`` (a 3.0 um by 2.0 um opening,
-3.83 um by 2.83 um and 3.94 um by 2.94 um drawn) are written with the other
-cells but are not listed for sign-off, because signoff's LVS refuses a
-schematic with no device. The ring generator is signed off inside each pair,
-and the tests hold the bare rings closed and contacted.
+The pictures below are rendered by KLayout from the built GDS with the kit's
+layer colours, by ``make pictures``, which writes ``doc/pictures``. The
+implant, lvtn and npc layers are hidden so that the devices show.
 
-4. Column pitch
+.. figure:: pictures/cross_coupled_cc_n.png
+   :width: 50%
+
+   cross_coupled_cc_n
+
+.. figure:: pictures/cross_coupled_cc_p.png
+   :width: 50%
+
+   cross_coupled_cc_p
+
+.. figure:: pictures/cross_coupled_id_n.png
+   :width: 60%
+
+   cross_coupled_id_n
+
+.. figure:: pictures/cross_coupled_ab_n.png
+   :width: 50%
+
+   cross_coupled_ab_n
+
+.. figure:: pictures/cross_coupled_split_n.png
+   :width: 50%
+
+   cross_coupled_split_n
+
+.. figure:: pictures/current_mirror_n_1to2.png
+   :width: 80%
+
+   current_mirror_n_1to2
+
+.. figure:: pictures/current_mirror_p_1to4.png
+   :width: 100%
+
+   current_mirror_p_1to4
+
+.. figure:: pictures/input_pair_rows.png
+   :width: 50%
+
+   input_pair_rows
+
+.. figure:: pictures/matched_pair_cc_n.png
+   :width: 50%
+
+   matched_pair_cc_n
+
+.. figure:: pictures/matched_pair_cc_p.png
+   :width: 50%
+
+   matched_pair_cc_p
+
+.. figure:: pictures/matched_pair_id_n.png
+   :width: 60%
+
+   matched_pair_id_n
+
+.. figure:: pictures/matched_pair_cc_n_std.png
+   :width: 50%
+
+   matched_pair_cc_n_std
+
+.. figure:: pictures/matched_pair_id_p_std.png
+   :width: 60%
+
+   matched_pair_id_p_std
+
+8. Column pitch
 ===============
 
-The sense-amplifier-class pair (matched_pair_cc_n, 2.5 um a device in two
-fingers at L = 0.35 um, in its p-tap ring) is 4.37 um wide against the 5.0 um
-column pitch, and the p pair is 4.48 um. Both fit. An ABBA row of two fingers a
-device in a ring of its own is 5.65 um wide and does not fit, so a tail or
-precharge pair of that form must share a ring with its neighbours or use one
-finger a device. This is listed with the sense amplifier layout.
-
-5. Capacitance balance
-======================
-
-The drains of a common-centroid pair must carry equal capacitance, because the
-pair integrates on them. The own check ``severn.checks.capacitance`` (run by
-``make test`` as ``make balance``) reads the netlists that ``signoff extract``
-writes and fails when the totals of DA and DB differ by more than 10 aF, the
-bound that the sense amplifier places on DP and DN.
-
-Without compensation, drain B carried 71 aF more than drain A in
-matched_pair_cc_n, and swapping the two drains' metals moved the same
-difference to drain A. It follows drain B's met3 crossing and via2 stacks. Two
-via2 stacks on drain A at the mirrored places overshot to 37 aF the other way
-and broke the met3 minimum area. A met2 stub of 0.34 um on the outer end of
-each of drain A's row segments was kept. It leaves the cell point-symmetric.
-The table gives the totals of the ``make test`` run of 2026-12-24.
+The common-centroid pairs, the cross-coupled pairs in common-centroid, AB and
+stacked form, and the input pair with its dummy rows all fit the 5.0 um column
+pitch. The cells below do not, and each is listed on the pending row
+``unbuilt:layout:sense_amp``. ``tests/test_pitch.py`` holds every listed cell
+to the pitch and marks these as expected misses.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - DA (aF)
-     - DB (aF)
+     - width (um)
+     - reason
+   * - matched_pair_id_n, cross_coupled_id_n
+     - 5.65
+     - an ABBA row of two fingers a device with its end dummies, in a ring of
+       its own
+   * - matched_pair_id_p_std
+     - 5.04
+     - the same row at L = 0.15 um, in an n-tap ring
+   * - current_mirror_n_1to2
+     - 8.13
+     - eight gates at L = 0.5 um
+   * - current_mirror_p_1to4
+     - 11.40
+     - twelve gates at L = 0.5 um
+
+A tail or precharge pair of the ABBA form must therefore share a ring with its
+neighbours in the sense amplifier, or use one finger a device.
+
+9. Capacitance balance
+======================
+
+The drains of a common-centroid pair and the two nodes of a cross-coupled pair
+must carry equal capacitance. The own check ``severn.checks.capacitance`` (run
+by ``make test`` as ``make balance``) reads the netlists that
+``signoff extract`` writes and fails when the two totals differ by more than
+10 aF. It counts the wiring capacitors of the extraction, not the junctions of
+the devices. The ABBA cross-coupled pair is left out, because its X and Y are
+not drawn to match. The table gives the totals of the ``make test`` run of
+2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - nets
+     - totals (aF)
      - difference (aF)
    * - matched_pair_cc_n
-     - 1780.4
-     - 1777.9
+     - DA, DB
+     - 1780.4, 1777.9
      - +2.5
    * - matched_pair_cc_p
-     - 1814.0
-     - 1818.2
+     - DA, DB
+     - 1814.0, 1818.2
      - -4.1
    * - matched_pair_cc_n_std
-     - 1443.1
-     - 1441.2
+     - DA, DB
+     - 1443.1, 1441.2
      - +1.9
+   * - input_pair_rows
+     - DA, DB
+     - 1787.1, 1794.5
+     - -7.4
+   * - cross_coupled_cc_n
+     - X, Y
+     - 2128.9, 2131.2
+     - -2.3
+   * - cross_coupled_cc_p
+     - X, Y
+     - 2168.6, 2166.4
+     - +2.2
+   * - cross_coupled_ab_n
+     - X, Y
+     - 1184.9, 1184.8
+     - +0.0
+   * - cross_coupled_split_n
+     - X, Y
+     - 1036.5, 1036.5
+     - +0.0
 
-The planted fault ``drain_stub_removed`` takes the stub away, and the check
-must then fail. The gates are not balanced. GA carries 30 aF more than GB in
-matched_pair_cc_n, and GB 88 aF more than GA in matched_pair_cc_n_std, which
-is small against a bitline but is listed with the sense amplifier layout.
+In the matched pairs drain B's met3 crossing and via2 stacks carried 71 aF more
+than drain A's met2 one in matched_pair_cc_n, so a met2 stub of 0.34 um on the
+outer end of each of drain A's row segments makes it up. In
+cross_coupled_cc_n X carried 94 aF more than Y while its met1 bar ran the full
+two pitches each side to the outer X strips, and 35 aF more once the bar
+dropped to met2 1.25 pitches out. The 0.16 um stub on Y's outer strip makes up
+the rest. The planted faults
+``drain_stub_removed`` and ``y_stub_removed`` take each stub away, and the
+check must then fail. The gates are not balanced. GA carries 30 aF more than
+GB in matched_pair_cc_n, and GB 88 aF more than GA in matched_pair_cc_n_std,
+which is small against a bitline but is listed with the sense amplifier
+layout.

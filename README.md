@@ -18,7 +18,8 @@ Two commands are used:
 `.venv-hdl21` (hdl21 and sky130-hdl21, which pin an older pydantic), writes
 `build/spice/CELL.spice` and `build/gds/CELL.gds` for every cell, and signs
 them off. `.ci/run` runs `make test` on a clean checkout and prints the open
-items.
+items. `make pictures` renders every signed-off cell to `doc/pictures/` with
+KLayout, for the primitive catalogue.
 
 ## 2. Tools
 
@@ -42,9 +43,10 @@ items, `signoff/pending`, which CI prints at the end of every run.
 | `src/severn/tech.py` | layers from the kit's KLayout layer map, rule values with their names, device limits |
 | `src/severn/params.py` | device sizes of every signed-off cell |
 | `src/severn/plan.py` | nets of every gate and strip, read by both views |
-| `src/severn/layout/` | finger-row drawer (`mos.py`), guard ring, matched pair |
+| `src/severn/layout/` | finger-row drawer (`mos.py`), guard ring, matched pair, cross-coupled pair, current mirror, dummy rows |
 | `src/severn/schematic/` | Hdl21 generators |
 | `src/severn/checks/` | own checks on what signoff does not judge, such as capacitance balance |
+| `src/severn/views/` | pictures of the built cells for the documents (`make pictures`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere |
-| `doc/` | design review, primitive report |
+| `doc/` | design review, primitive catalogue and its pictures |
