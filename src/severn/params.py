@@ -29,37 +29,13 @@ def check_device(device, w, l):
     return dev
 
 
-# ------------------------------- matched pair -------------------------------
+def check_dummies(dummies):
+    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
+        raise ValueError(f"dummies = {dummies!r}: a matched row needs a dummy at each end")
 
-STYLES = ("interdigitated", "common_centroid")
 
-
-@dataclass(frozen=True)
-class MatchedPair:
-    device: str
-    w: float                 # um, one finger
-    l: float                 # um
-    fingers: int = 2         # per device
-    style: str = "common_centroid"
-    order: str = ""          # gate order of one interdigitated row, such as ABBA
-    dummies: int = 1         # dummy gates at each end of a row
-
-    def __post_init__(self):
-        check_device(self.device, self.w, self.l)
-        if self.style not in STYLES:
-            raise ValueError(f"style {self.style!r} is not one of {', '.join(STYLES)}")
-        if not isinstance(self.fingers, int) or self.fingers < 1:
-            raise ValueError(f"fingers = {self.fingers!r}: a device needs at least one finger")
-        if not isinstance(self.dummies, int) or self.dummies < 1:
-            raise ValueError(f"dummies = {self.dummies!r}: a matched row needs a dummy at each end")
-
-        if self.style == "common_centroid":
-            if self.order:
-                raise ValueError("a common-centroid pair takes no order; its rows are AB over BA")
-            if self.fingers != 2:
-                raise ValueError(f"fingers = {self.fingers}: the common-centroid pair draws one finger a row, two a device")
-        else:
-            check_order(self.order or default_order(self.fingers), self.fingers)
+class Sized:
+    """Finger size in nm, polarity and rail of a cell with device, w and l."""
 
     @property
     def w_nm(self):
@@ -76,6 +52,38 @@ class MatchedPair:
     @property
     def rail(self):
         return "VSS" if self.polarity == "n" else "VDD"
+
+
+# ------------------------------- matched pair -------------------------------
+
+STYLES = ("interdigitated", "common_centroid")
+
+
+@dataclass(frozen=True)
+class MatchedPair(Sized):
+    device: str
+    w: float                 # um, one finger
+    l: float                 # um
+    fingers: int = 2         # per device
+    style: str = "common_centroid"
+    order: str = ""          # gate order of one interdigitated row, such as ABBA
+    dummies: int = 1         # dummy gates at each end of a row
+
+    def __post_init__(self):
+        check_device(self.device, self.w, self.l)
+        if self.style not in STYLES:
+            raise ValueError(f"style {self.style!r} is not one of {', '.join(STYLES)}")
+        if not isinstance(self.fingers, int) or self.fingers < 1:
+            raise ValueError(f"fingers = {self.fingers!r}: a device needs at least one finger")
+        check_dummies(self.dummies)
+
+        if self.style == "common_centroid":
+            if self.order:
+                raise ValueError("a common-centroid pair takes no order; its rows are AB over BA")
+            if self.fingers != 2:
+                raise ValueError(f"fingers = {self.fingers}: the common-centroid pair draws one finger a row, two a device")
+        else:
+            check_order(self.order or default_order(self.fingers), self.fingers)
 
     @property
     def gate_order(self):
@@ -131,7 +139,7 @@ CROSS_STYLES = ("common_centroid", "interdigitated", "stacked")
 
 
 @dataclass(frozen=True)
-class CrossCoupledPair:
+class CrossCoupledPair(Sized):
     """Device A has its drain on X and its gate on Y, device B the reverse.
     The stacked style has separate sources SA and SB, one device a row."""
     device: str
@@ -145,28 +153,11 @@ class CrossCoupledPair:
         check_device(self.device, self.w, self.l)
         if self.style not in CROSS_STYLES:
             raise ValueError(f"style {self.style!r} is not one of {', '.join(CROSS_STYLES)}")
-        if not isinstance(self.dummies, int) or self.dummies < 1:
-            raise ValueError(f"dummies = {self.dummies!r}: a matched row needs a dummy at each end")
+        check_dummies(self.dummies)
         allowed = {"common_centroid": (2,), "interdigitated": (1, 2), "stacked": (1,)}[self.style]
         if self.fingers not in allowed:
             raise ValueError(f"fingers = {self.fingers!r}: the {self.style} cross-coupled pair draws "
                              f"{' or '.join(str(n) for n in allowed)} a device")
-
-    @property
-    def w_nm(self):
-        return to_nm(self.w, "w")
-
-    @property
-    def l_nm(self):
-        return to_nm(self.l, "l")
-
-    @property
-    def polarity(self):
-        return tech.device(self.device).polarity
-
-    @property
-    def rail(self):
-        return "VSS" if self.polarity == "n" else "VDD"
 
     @property
     def separate_sources(self):
@@ -181,7 +172,7 @@ class CrossCoupledPair:
 # ------------------------------ current mirror ------------------------------
 
 @dataclass(frozen=True)
-class CurrentMirror:
+class CurrentMirror(Sized):
     """Reference R with gate and drain on REF, output O on OUT, both on S.
     A unit is two fingers that share a drain strip, so R has two fingers
     and O has 2 N."""
@@ -195,24 +186,7 @@ class CurrentMirror:
         check_device(self.device, self.w, self.l)
         if not isinstance(self.ratio, int) or isinstance(self.ratio, bool) or self.ratio < 1:
             raise ValueError(f"ratio = {self.ratio!r}: a 1:N mirror needs a whole N of at least 1")
-        if not isinstance(self.dummies, int) or self.dummies < 1:
-            raise ValueError(f"dummies = {self.dummies!r}: a matched row needs a dummy at each end")
-
-    @property
-    def w_nm(self):
-        return to_nm(self.w, "w")
-
-    @property
-    def l_nm(self):
-        return to_nm(self.l, "l")
-
-    @property
-    def polarity(self):
-        return tech.device(self.device).polarity
-
-    @property
-    def rail(self):
-        return "VSS" if self.polarity == "n" else "VDD"
+        check_dummies(self.dummies)
 
     @property
     def ports(self):
@@ -248,6 +222,18 @@ class WithDummyRows:
     @property
     def polarity(self):
         return self.group.polarity
+
+
+# -------------------------------- generators --------------------------------
+
+# module of severn.layout and severn.schematic that draws each kind of cell
+MODULES = {
+    MatchedPair:      "matched_pair",
+    CrossCoupledPair: "cross_coupled",
+    CurrentMirror:    "current_mirror",
+    WithDummyRows:    "dummy_rows",
+    GuardRing:        "guard_ring",
+}
 
 
 # --------------------------------- instances --------------------------------

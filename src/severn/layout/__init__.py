@@ -6,19 +6,11 @@ import importlib
 
 from severn import params
 
-MODULES = {
-    params.MatchedPair:      "matched_pair",
-    params.CrossCoupledPair: "cross_coupled",
-    params.CurrentMirror:    "current_mirror",
-    params.WithDummyRows:    "dummy_rows",
-    params.GuardRing:        "guard_ring",
-}
-
 
 def generator(cell):
-    if type(cell) not in MODULES:
+    if type(cell) not in params.MODULES:
         raise TypeError(f"no layout generator for {type(cell).__name__}")
-    return importlib.import_module(f"severn.layout.{MODULES[type(cell)]}").build
+    return importlib.import_module(f"severn.layout.{params.MODULES[type(cell)]}").build
 
 
 def build(name, kit="sky130A"):

@@ -158,22 +158,27 @@ def window_height(polarity, gap):
     return snap10(gap + mos.head_offset(polarity) + HALF_LICON)
 
 
-def draw_common_centroid(canvas, pair):
-    """Rows AB over BA with their gates contacted inside the window. X
-    crosses the window on met1 from side to side, Y on met2 from top to
-    bottom, and the source passes over both on met3."""
+def draw_two_rows(canvas, pair, top_plan, bottom_plan, half):
+    """Rows centred half above and below the cell's centre line, with their
+    gate heads facing the window and the dummies tied through it."""
     w, l = pair.w_nm, pair.l_nm
-    rail = pair.rail
-    d = pair.dummies
-    top_plan, bottom_plan = plan.cross_rows(pair)
-
-    half = window_height(pair.polarity, bar_gap(pair.polarity))
-    heads = head_rows([top_plan, bottom_plan], ["bottom", "top"], {rail})
+    heads = head_rows([top_plan, bottom_plan], ["bottom", "top"], {pair.rail})
     upper = mos.draw_row(canvas, pair.device, w, l, top_plan.gate_nets, top_plan.strip_nets,
                          half + w // 2, heads=heads[0])
     lower = mos.draw_row(canvas, pair.device, w, l, bottom_plan.gate_nets, bottom_plan.strip_nets,
                          -half - w // 2, heads=heads[1])
-    dummies_through(canvas, upper, lower, rail)
+    dummies_through(canvas, upper, lower, pair.rail)
+    return upper, lower
+
+
+def draw_common_centroid(canvas, pair):
+    """Rows AB over BA with their gates contacted inside the window. X
+    crosses the window on met1 from side to side, Y on met2 from top to
+    bottom, and the source passes over both on met3."""
+    top_plan, bottom_plan = plan.cross_rows(pair)
+
+    half = window_height(pair.polarity, bar_gap(pair.polarity))
+    upper, lower = draw_two_rows(canvas, pair, top_plan, bottom_plan, half)
 
     y_pad = pad_level(upper, 1)
     for row, sign in ((upper, 1), (lower, -1)):
@@ -295,20 +300,13 @@ def draw_stacked(canvas, pair):
     cell equals its 180 degree rotation with X and Y exchanged, so the two
     nets carry equal wiring: A's gate (Y) leaves its pad on met1 to the
     right and drops into B's drain, and B's gate (X) the reverse."""
-    w, l = pair.w_nm, pair.l_nm
-    rail = pair.rail
     top_plan, bottom_plan = plan.cross_rows(pair)
 
     # pads on the centre line keep npc.2 between their npc bands
     gap = max(NPC_REACH + rule("npc_space") // 2,
               HEAD_POLY + rule("poly_space") // 2)
     half = window_height(pair.polarity, gap)
-    heads = head_rows([top_plan, bottom_plan], ["bottom", "top"], {rail})
-    upper = mos.draw_row(canvas, pair.device, w, l, top_plan.gate_nets, top_plan.strip_nets,
-                         half + w // 2, heads=heads[0])
-    lower = mos.draw_row(canvas, pair.device, w, l, bottom_plan.gate_nets, bottom_plan.strip_nets,
-                         -half - w // 2, heads=heads[1])
-    dummies_through(canvas, upper, lower, rail)
+    upper, lower = draw_two_rows(canvas, pair, top_plan, bottom_plan, half)
 
     # drains and sources over each row, on met2
     labels = {}
