@@ -74,6 +74,10 @@ def test_every_common_centroid_pair_is_checked():
     assert "matched_pair_id_n" not in cells
 
 
+def test_no_cells_give_no_nets():
+    assert capacitance.balanced_nets({}) == []
+
+
 def test_command_fails_on_a_missing_folder(tmp_path, capsys):
     assert capacitance.main(["x", str(tmp_path)]) == 1
     assert "no extracted netlist" in capsys.readouterr().out

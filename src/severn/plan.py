@@ -100,5 +100,8 @@ def cross_rows(pair: params.CrossCoupledPair):
     else:
         order = "AB" if pair.fingers == 1 else "ABBA"
         rows = [RowPlan(gate_nets(order, rail, d), strip_nets(order, d))]
-    rename = lambda nets: tuple(CROSS_NETS.get(n, n) for n in nets)
-    return [RowPlan(rename(r.gate_nets), rename(r.strip_nets)) for r in rows]
+    return [RowPlan(renamed(r.gate_nets), renamed(r.strip_nets)) for r in rows]
+
+
+def renamed(nets):
+    return tuple(CROSS_NETS.get(n, n) for n in nets)

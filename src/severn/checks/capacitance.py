@@ -66,7 +66,7 @@ def balanced_nets(cells=None):
     The ABBA cross-coupled pair is left out: its X holds four drain strips
     against Y's one, so the two are not drawn to match."""
     found = []
-    for name, cell in (cells or params.CELLS).items():
+    for name, cell in (params.CELLS if cells is None else cells).items():
         if isinstance(cell, params.WithDummyRows):
             cell = cell.group
         if isinstance(cell, params.MatchedPair) and cell.style == "common_centroid":

@@ -105,7 +105,7 @@ def bar_gap(polarity):
                VIA1_PAD[1] // 2 + M2_SPACE + M2_WIRE // 2 - PAD_SHIFT)
 
 
-def twist_half(canvas, row, y_bar, sign, stub=None):
+def twist_half(canvas, row, y_bar, sign, stub=Y_STUB):
     """One row's side of the crossing, for a row whose inner pads face the
     bar at y_bar from above (sign 1) or below (-1). X runs from B's pad
     down to the bar, along it on met1 and out on met2 to the outer X
@@ -140,10 +140,9 @@ def twist_half(canvas, row, y_bar, sign, stub=None):
 
     # Y's balancing stub: the outer Y strip runs on toward the bar, under
     # Y's own met2
-    stub = Y_STUB if stub is None else stub
-    x = sign * x_out
     if not stub:
         return
+    x = sign * x_out
     if sign > 0:
         canvas.box("met1", x - mos.STRIP_M1 // 2, row.m1_bottom - stub, x + mos.STRIP_M1 // 2, row.m1_bottom)
     else:

@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 
 from severn import params, plan
-from severn.layout import guard_ring, mos
+from severn.layout import mos
 from severn.layout.canvas import Canvas
-from severn.layout.matched_pair import ring_for, tie_dummies
+from severn.layout.matched_pair import ring_around
 from severn.layout.route import M2_WIRE, VIA1, VIA1_PAD, hwire, via1, vwire
 from severn.tech import rule
 
@@ -89,16 +89,14 @@ def draw_mirror(canvas, mirror):
     canvas.box("met1", min(sources) - half, source_bottom, max(sources) + half, source_top)
 
     # ring, clear of both bars
-    top_clear = max(bar_top, max(p[3] for p in row.heads.values())) + M1_SPACE
-    content = (row.x_left, row.y_bottom, row.x_right, row.y_top)
-    inner, outer = ring_for(canvas, mirror, content, top_clear, source_bottom - M1_SPACE, [row])
-    tie_dummies(canvas, row, "top", inner[3], mirror.rail)
+    gate_bar = (pads[0][0], bar_bottom, pads[-1][2], bar_top)
+    source_bar = (min(sources) - half, source_bottom, max(sources) + half, source_top)
+    outer = ring_around(canvas, mirror, [row], [gate_bar, source_bar])
 
     # ports
     canvas.label("met1", "REF", 0, y_bar)
     canvas.label("met2", "OUT", 0, y_out)
     canvas.label("met1", "S", 0, source_top - SOURCE_BAR // 2)
-    canvas.label("met1", mirror.rail, 0, outer[3] - guard_ring.TAP // 2)
     return row, outer, order
 
 

@@ -30,15 +30,13 @@ def dummy_row_y(canvas, group_rows, end, w, trim):
     return sign * (edge + w // 2)
 
 
-def draw_dummy_row(canvas, template, end, y_center):
+def draw_dummy_row(canvas, template, end, y_center, rail):
     """Every gate and strip on the rail, at the template row's pitch and
     finger width, with the gates contacted on the side away from the group."""
-    rail = "VSS" if template.device.polarity == "n" else "VDD"
     count = len(template.gate_nets)
-    away = "top" if end == "top" else "bottom"
     return mos.draw_row(canvas, template.device.name, template.w, template.l,
                         [rail] * count, [rail] * (count + 1), y_center,
-                        heads={away: set(range(count))})
+                        heads={end: set(range(count))})
 
 
 def tie_sideways(canvas, row, end, inner, rail):
@@ -78,7 +76,7 @@ def build(name, spec: params.WithDummyRows, kit="sky130A"):
     for end, template, count in (("top", top, spec.above), ("bottom", bottom, spec.below)):
         if count:
             y = dummy_row_y(canvas, rows, end, group.w_nm, trim)
-            placed.append((end, draw_dummy_row(canvas, template, end, y)))
+            placed.append((end, draw_dummy_row(canvas, template, end, y, group.rail)))
 
     facing = {end for end, _ in placed}
     outer = ring_with_dummy_rows(canvas, group, rows, placed, facing)
@@ -90,14 +88,7 @@ def build(name, spec: params.WithDummyRows, kit="sky130A"):
 
 
 def ring_with_dummy_rows(canvas, group, rows, placed, facing):
-    every = rows + [row for _, row in placed]
-    pads = [b for row in every for b in row.heads.values() if b]
-    top_clear = max(b[3] for b in pads) + M1_SPACE
-    bottom_clear = min(b[1] for b in pads) - M1_SPACE
-    content = (min(r.x_left for r in every), min(r.y_bottom for r in every),
-               max(r.x_right for r in every), max(r.y_top for r in every))
-    inner, outer = matched_pair.ring_for(canvas, group, content, top_clear, bottom_clear, every)
-
+    inner, outer = matched_pair.ring_clear_of(canvas, group, rows + [row for _, row in placed], [])
     for row, end in ((rows[0], "top"), (rows[-1], "bottom")):
         if end in facing:
             tie_sideways(canvas, row, end, inner, group.rail)
@@ -105,6 +96,4 @@ def ring_with_dummy_rows(canvas, group, rows, placed, facing):
             matched_pair.tie_dummies(canvas, row, end, inner[3] if end == "top" else inner[1], group.rail)
     for end, row in placed:
         strap(canvas, row, end, inner)
-    canvas.label("met1", group.rail, 0, outer[3] - matched_pair.guard_ring.TAP // 2)
-    canvas.inner = inner
     return outer

@@ -36,20 +36,26 @@ def ring_for(canvas, pair, content, top_clear, bottom_clear, rows):
     return inner, outer
 
 
-def ring_around(canvas, pair, rows, extra):
+def ring_clear_of(canvas, pair, rows, extra):
     """Ring clear of every row's pads and of the boxes in extra (met1 that
-    is not a pad), with the dummies' outer pads tied to it."""
+    is not a pad), with the rail's label on its top side."""
     boxes = [b for row in rows for b in row.heads.values() if b] + list(extra)
     top_clear = max(b[3] for b in boxes) + M1_SPACE
     bottom_clear = min(b[1] for b in boxes) - M1_SPACE
     content = (min(r.x_left for r in rows), min(r.y_bottom for r in rows),
                max(r.x_right for r in rows), max(r.y_top for r in rows))
     inner, outer = ring_for(canvas, pair, content, top_clear, bottom_clear, rows)
+    canvas.label("met1", pair.rail, 0, outer[3] - guard_ring.TAP // 2)
+    canvas.inner = inner
+    return inner, outer
+
+
+def ring_around(canvas, pair, rows, extra):
+    """The ring of ring_clear_of, with the dummies' outer pads tied to it."""
+    inner, outer = ring_clear_of(canvas, pair, rows, extra)
     for row in rows:
         tie_dummies(canvas, row, "top", inner[3], pair.rail)
         tie_dummies(canvas, row, "bottom", inner[1], pair.rail)
-    canvas.label("met1", pair.rail, 0, outer[3] - guard_ring.TAP // 2)
-    canvas.inner = inner
     return outer
 
 
