@@ -224,6 +224,86 @@ class WithDummyRows:
         return self.group.polarity
 
 
+# ------------------------------- column tracks ------------------------------
+
+@dataclass(frozen=True)
+class ColumnTracks:
+    """Tracks that every column cell shares. x is taken from the column's
+    centre line, where the sense amplifier's INP and INN meet BL and BLB."""
+    pitch: float = 5.0            # um
+    bitline_x: float = 1.10       # BL at -x, BLB at +x, on met2
+    bitline_width: float = 0.20
+    rail_width: float = 0.46      # met1, half in each of two mirrored rows
+    wordline_layer: str = "met1"
+    wordline_width: float = 0.23
+
+    def nm(self, name):
+        return to_nm(getattr(self, name), name)
+
+
+COLUMN = ColumnTracks()
+
+
+# ---------------------------------- bitcell ---------------------------------
+
+@dataclass(frozen=True)
+class Bitcell:
+    """Own 6T cell. The pull-down and pull-up of each inverter share one
+    poly line, so they share a length."""
+    pull_down_w: float = 1.26     # um
+    access_w: float = 0.55
+    pull_up_w: float = 0.42
+    l: float = 0.15               # pull-down and pull-up
+    access_l: float = 0.15
+    n_device: str = "nfet_01v8"
+    p_device: str = "pfet_01v8"
+
+    def __post_init__(self):
+        for device, w, l in ((self.n_device, self.pull_down_w, self.l),
+                             (self.n_device, self.access_w, self.access_l),
+                             (self.p_device, self.pull_up_w, self.l)):
+            check_device(device, w, l)
+        if tech.device(self.n_device).polarity != "n" or tech.device(self.p_device).polarity != "p":
+            raise ValueError(f"{self.n_device} and {self.p_device} must be an n and a p device")
+        if self.access_w > self.pull_down_w:
+            raise ValueError(f"access_w = {self.access_w} um: the access device is drawn on the "
+                             "narrow end of the pull-down's diffusion")
+        if self.cell_ratio < 1.5:
+            raise ValueError(f"cell ratio {self.cell_ratio:.2f} is under 1.5, so a read can flip the cell")
+        if self.pull_up_ratio > 1.0:
+            raise ValueError(f"pull-up ratio {self.pull_up_ratio:.2f} is over 1.0, so a write may not flip the cell")
+
+    @property
+    def cell_ratio(self):
+        return (self.pull_down_w / self.l) / (self.access_w / self.access_l)
+
+    @property
+    def pull_up_ratio(self):
+        return (self.pull_up_w / self.l) / (self.access_w / self.access_l)
+
+    @property
+    def ports(self):
+        return ("BL", "BLB", "WL", "VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class BitcellArray:
+    """Rows mirrored about their shared rails, columns side by side."""
+    cell: Bitcell
+    rows: int = 2
+    columns: int = 2
+
+    def __post_init__(self):
+        for name, count in (("rows", self.rows), ("columns", self.columns)):
+            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+                raise ValueError(f"{name} = {count!r}: an array needs a whole number of at least 1")
+
+    @property
+    def ports(self):
+        bitlines = [f"{net}{c}" for c in range(self.columns) for net in ("BL", "BLB")]
+        return tuple(bitlines + [f"WL{r}" for r in range(self.rows)] + ["VDD", "VSS"])
+
+
 # -------------------------------- generators --------------------------------
 
 # module of severn.layout and severn.schematic that draws each kind of cell
@@ -233,6 +313,8 @@ MODULES = {
     CurrentMirror:    "current_mirror",
     WithDummyRows:    "dummy_rows",
     GuardRing:        "guard_ring",
+    Bitcell:          "bitcell",
+    BitcellArray:     "bitcell_array",
 }
 
 
@@ -254,4 +336,6 @@ CELLS = {
     "input_pair_rows":   WithDummyRows(MatchedPair("nfet_01v8_lvt", w=1.25, l=0.35, fingers=2, style="common_centroid")),
     "guard_ring_ptap":   GuardRing("ptap", inner_w=3.0, inner_h=2.0),
     "guard_ring_ntap":   GuardRing("ntap", inner_w=3.0, inner_h=2.0),
+    "bitcell":           Bitcell(),
+    "bitcell_array_2x2": BitcellArray(Bitcell(), rows=2, columns=2),
 }
