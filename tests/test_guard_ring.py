@@ -8,7 +8,7 @@ import pytest
 from severn import params
 
 RINGS = {name: ("psdm", "VSS") if cell.rail == "VSS" else ("nsdm", "VDD")
-         for name, cell in params.CELLS.items()}
+         for name, cell in params.CELLS.items() if isinstance(cell, params.RINGED)}
 
 
 def closed(region):

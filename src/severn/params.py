@@ -233,7 +233,7 @@ class ColumnTracks:
     pitch: float = 5.0            # um
     bitline_x: float = 1.10       # BL at -x, BLB at +x, on met2
     bitline_width: float = 0.20
-    rail_width: float = 0.46      # met1, half in each of two mirrored rows
+    rail_width: float = 0.60      # met1, half in each of two mirrored rows
     wordline_layer: str = "met1"
     wordline_width: float = 0.23
 
@@ -318,6 +318,10 @@ MODULES = {
 }
 
 
+# primitives, each drawn inside its own guard ring
+RINGED = (MatchedPair, CrossCoupledPair, CurrentMirror, WithDummyRows, GuardRing)
+
+
 # --------------------------------- instances --------------------------------
 
 CELLS = {
@@ -338,4 +342,5 @@ CELLS = {
     "guard_ring_ntap":   GuardRing("ntap", inner_w=3.0, inner_h=2.0),
     "bitcell":           Bitcell(),
     "bitcell_array_2x2": BitcellArray(Bitcell(), rows=2, columns=2),
+    "bitcell_array_4x2": BitcellArray(Bitcell(), rows=4, columns=2),
 }

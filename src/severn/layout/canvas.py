@@ -56,3 +56,10 @@ class Canvas:
 
     def write(self, path):
         self.layout.write(str(path))
+
+    def child(self, name):
+        """Another cell of the same layout, drawn on with the same calls."""
+        other = Canvas.__new__(Canvas)
+        other.tech, other.layout, other._index = self.tech, self.layout, self._index
+        other.cell = self.layout.create_cell(name)
+        return other
