@@ -10,7 +10,9 @@ only. The faults below were each shown with a failing case, and every fix is in
 the current architecture. No limit of the specification was changed. The
 first eleven rows come from that review. Rows C1 to C3 are cases from a second
 reading of the plan, found by reasoning and not yet simulated, which hold for
-the plan as written.
+the plan as written. Rows T1 to T4 come from the review of those changes, and
+rows V1 to V5 from the review of the regenerating double-tail that replaced
+the plain one (design review, sections 5 and 6).
 
 The table gives each failing case, its severity, the fix, and the test or run
 that covers it. A test that is not built yet is named as such.
@@ -146,5 +148,97 @@ that covers it. A test that is not built yet is named as such.
      - medium
      - Initial conditions set every cell to the complement of the bit it will
        receive, so every one of the 256 writes must flip a cell.
-     - Not built yet: the pattern bench, listed in ``signoff/pending`` with
+     - The column write bench (``benches/write.py``), whose written cell
+       starts at the complement of its new value for both polarities. Not
+       built yet: the pattern bench, listed in ``signoff/pending`` with this
+       rule.
+   * - T1
+     - ngspice only warns about an initial condition on a node that does not
+       exist, and a cell left without one sits at its metastable point, where
+       any write sets it. The extractor names the storage nodes, so a wrong
+       name is likely.
+     - high
+     - The deck's generator reads the storage node names from the extracted
+       netlist, and the bench measures every storage node at the first time
+       point and aborts unless each is within 10 % of VDD of its intended
+       rail.
+     - The write bench and ``tests/test_write_bench.py``, in which one
+       initial condition names a missing node and the run must fail. Not
+       built yet: the same check in the pattern bench, listed in
+       ``signoff/pending``.
+   * - T2
+     - A late SAEB reversed a 50 mV decision in the plain double-tail, and an
+       early one costs energy through the reset switches.
+     - high
+     - The sense-enable driver delays the SAEB fall by a designed amount
+       inside a lag window that the study measures, the sense benches print
+       the lag, and an own row holds the extracted lag in the middle half of
+       the window at every corner.
+     - Not built yet: the driver, the study and the row, listed in
+       ``signoff/pending`` with this rule.
+   * - T3
+     - The energy cross-check compared the pin charge with the driver's whole
+       supply charge, which also holds its own nodes and crowbar current, so
+       no driver came within 15 %.
+     - medium
+     - Compare with the driver's supply charge with its 8 columns minus
+       without them, over 8.
+     - Not built yet: the energy bench and its cross-check, listed in
+       ``signoff/pending`` with this rule.
+   * - T4
+     - The offset Monte Carlo with 7 full columns as load took about 32
+       minutes for 80 samples.
+     - high
+     - The other columns become an extracted stub cell of their SAE and SAEB
+       gates and wire, the bisection uses 10 halvings, and the budget is
+       restated from measured runs.
+     - Not built yet: the offset bench, listed in ``signoff/pending`` with
+       this rule. The CI wall time under a 2-core affinity is in every
+       closing note.
+   * - V1
+     - A write swings one input gate by the full supply and couples its input
+       drain up by about 55 mV, which shifted the next read's offset by 12 to
+       39 mV.
+     - high
+     - An equaliser between XP and XN on SAE.
+     - Not built yet: the sense amplifier and the swing bench's
+       write-then-read case, listed in ``signoff/pending`` with this rule.
+   * - V2
+     - With junctions and the data latch, the outputs did not reset in a 1 ns
+       SAE low phase at ss and sf -40 C, so every second decision repeated the
+       first.
+     - high
+     - SAE stays low for at least 1.5 ns at the amplifier's pins, and the
+       multi-decision benches print \|DP - DN\| and the higher output at the
+       next SAE edge against an own row.
+     - Not built yet: the energy and pattern benches, listed in
+       ``signoff/pending`` with this rule.
+   * - V3
+     - Junctions and the real load took the held-out sizing from 50.9 to
+       56.5 fJ and from 0.82 to 0.93 ns before any wiring.
+     - high
+     - The study sizes on the netlist with junctions and the real load, with a
+       1 fF wiring allowance on each internal net that is checked against the
+       extraction.
+     - Not built yet: the sizing study, listed in ``signoff/pending`` with
        this rule.
+   * - V4
+     - In the regenerating double-tail 500 aF on OUTP moved the offset by
+       nothing while 50 aF on XP moved it by 1.8 mV, so the capacitance check
+       guarded the wrong nets.
+     - medium
+     - The check bounds XP/XN and DP/DN, restated from the measured
+       sensitivities, and counts device junctions as well as wiring.
+     - The check's tests on the primitives (``tests/test_capacitance.py``).
+       Not built yet: the sense amplifier's nets and the junction count,
+       listed on ``unbuilt:layout:sense_amp``.
+   * - V5
+     - The series switches share no terminal, so one row needs a gate between
+       two nets, and a 0.7 um first tail split in two is under the 0.42 um
+       minimum width.
+     - medium
+     - The separate-source pair is drawn one device a row with the rows
+       stacked, and each tail half is at least 0.42 um.
+     - DRC and LVS of cross_coupled_split_n in ``signoff run``. Not built
+       yet: the sense amplifier, listed in ``signoff/pending`` with this
+       rule.
