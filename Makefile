@@ -53,17 +53,16 @@ balance: netlists layouts
 
 # -------------------------------- crossings ---------------------------------
 
-# The bitcell has no layout yet, so the study runs on its schematic. Two
-# ngspice runs at a time, because the machine is shared.
+# The study runs on the extracted bitcell, two ngspice runs at a time
+# because the machine is shared.
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_hot,ff_cold,ff_hot_0v9,ss_cold_low_rc,ff_hot_high_rc,ss_cold,ff_hot
 CROSSED   := $(BUILD)/signoff/crossings.sim.bitcell_margins
 
 # A missed row still writes the table, then fails the target; a figure that
 # was not measured fails the table.
-crossings:
-	$(VENV21)/bin/python -m severn.schematic $(BUILD)/spice bitcell
+crossings: netlists layouts
 	signoff sim -j 2 --out $(CROSSED) signoff/crossings.toml bitcell_margins \
-	    --schematic --samples 0 --corner $(CROSSINGS); status=$$?; \
+	    --samples 0 --corner $(CROSSINGS); status=$$?; \
 	$(VENV)/bin/python -m severn.views.crossings signoff/crossings.toml \
 	    $(CROSSED)/spec/values.csv $(CROSSINGS) doc/crossings.rst && exit $$status
 

@@ -104,13 +104,13 @@ def test_array_rows_are_mirrored_about_their_shared_rail():
 # ------------------------------ garbled sizes -------------------------------
 
 def test_ratio_limits_are_inclusive():
-    assert params.Bitcell(pull_down_w=0.9, access_w=0.6).cell_ratio >= 1.5
-    assert params.Bitcell(pull_up_w=0.55, access_w=0.55).pull_up_ratio == 1.0
+    assert params.Bitcell(pull_down_w=0.9, access_w=0.6, l=0.15).cell_ratio >= 1.5
+    assert params.Bitcell(pull_up_w=0.55, access_w=0.55, l=0.15).pull_up_ratio == 1.0
 
 
 @pytest.mark.parametrize("change, message", [
-    (dict(pull_down_w=0.89, access_w=0.6), "cell ratio 1.48 is under 1.5"),
-    (dict(pull_up_w=0.56, access_w=0.55), "pull-up ratio 1.02 is over 1.0"),
+    (dict(pull_down_w=0.89, access_w=0.6, l=0.15), "cell ratio 1.48 is under 1.5"),
+    (dict(pull_up_w=0.56, access_w=0.55, l=0.15), "pull-up ratio 1.02 is over 1.0"),
     (dict(access_w=1.3), "narrow end"),
     (dict(n_device="pfet_01v8", p_device="nfet_01v8"), "an n and a p device"),
     (dict(n_device="nfet_nokit"), "unknown device"),

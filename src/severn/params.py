@@ -253,7 +253,7 @@ class Bitcell:
     pull_down_w: float = 1.26     # um
     access_w: float = 0.55
     pull_up_w: float = 0.42
-    l: float = 0.15               # pull-down and pull-up
+    l: float = 0.18               # pull-down and pull-up
     access_l: float = 0.15
     n_device: str = "nfet_01v8"
     p_device: str = "pfet_01v8"

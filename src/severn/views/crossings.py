@@ -14,20 +14,19 @@ COMMAND = "make crossings"
 PASSIVES = {"ss_cold_low_rc": "ss_cold", "ff_hot_high_rc": "ff_hot"}
 
 HEAD = """\
-=========================
-Bitcell margins crossings
-=========================
+=========
+Crossings
+=========
 
-1. Crossings
-============
+1. Bitcell margins
+==================
 
 The bitcell margins bench (``bitcell_margins``) was run once at each crossing
 of process, temperature, supply and passives that the sign-off corners do not
 reach, and at the two extreme sign-off corners for comparison. The runs were
 made by ``{command}``, which calls ``signoff sim`` on
 ``signoff/crossings.toml`` (the project's configuration with these corners
-added) with ``--schematic``, because the bitcell's layout is not drawn yet. No
-mismatch was drawn.
+added) on the extracted bitcell. No mismatch was drawn.
 
 The figures of every corner are given below, in mV.
 
@@ -117,7 +116,8 @@ def summary(corners, measured, limits):
         sentences.append(f"``{crossing}`` gives {'the same figures as' if equal else 'other figures than'} "
                          f"``{corner}``, the same process and temperature with the other res and cap.")
     if same:
-        sentences.append("The bitcell's schematic holds no resistor or capacitor of the kit.")
+        sentences.append("The bitcell holds no resistor or capacitor of the kit, and its extracted "
+                         "wiring capacitance does not change with the res and cap corners.")
     return "\n" + wrap(" ".join(sentences)) + "\n"
 
 
