@@ -295,4 +295,5 @@ drain currents are given below, in uA.
 
 ``bitcell``, ``bitcell_array_2x2`` and ``bitcell_array_4x2`` pass DRC (KLayout
 and Magic), LVS and extraction in ``signoff run signoff/sram16.toml``. The
-extracted cell carries 4.65 fF of wiring capacitance.
+extracted cell carries 4.67 fF of wiring capacitance (``bash .ci/run`` on a
+clean clone of commit 4959ad1).
