@@ -304,6 +304,63 @@ class BitcellArray:
         return tuple(bitlines + [f"WL{r}" for r in range(self.rows)] + ["VDD", "VSS"])
 
 
+# ------------------------------ column periphery -----------------------------
+
+def check_polarity(device, polarity, what):
+    if tech.device(device).polarity != polarity:
+        article = "an" if polarity == "n" else "a"
+        raise ValueError(f"{what} {device} must be {article} {polarity} device")
+
+
+@dataclass(frozen=True)
+class Precharge:
+    """Pull-ups from BL and BLB to VDD and an equaliser from BL to BLB, all
+    gated by PCHB, in one row of equal fingers."""
+    w: float = 1.0                # um, one finger
+    l: float = 0.15
+    fingers: int = 2              # per pull-up; the equaliser has one
+    device: str = "pfet_01v8"
+
+    def __post_init__(self):
+        check_device(self.device, self.w, self.l)
+        check_polarity(self.device, "p", "precharge device")
+        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers not in (1, 2):
+            raise ValueError(f"fingers = {self.fingers!r}: a pull-up has 1 or 2 fingers, because a third "
+                             "takes the row past the column pitch")
+
+    @property
+    def pull_up_w(self):
+        return self.w * self.fingers
+
+    @property
+    def ports(self):
+        return ("BL", "BLB", "PCHB", "VDD")
+
+
+@dataclass(frozen=True)
+class WriteDriver:
+    """Two series n devices from each bitline to VSS, the one on the bitline
+    gated by WE and the one on VSS by DB (for BL) or D (for BLB). A local
+    inverter makes DB from D."""
+    series_w: float = 2.0         # um
+    inverter_pull_down_w: float = 0.42
+    inverter_pull_up_w: float = 0.84
+    l: float = 0.15
+    n_device: str = "nfet_01v8"
+    p_device: str = "pfet_01v8"
+
+    def __post_init__(self):
+        for device, w in ((self.n_device, self.series_w), (self.n_device, self.inverter_pull_down_w),
+                          (self.p_device, self.inverter_pull_up_w)):
+            check_device(device, w, self.l)
+        check_polarity(self.n_device, "n", "series and pull-down device")
+        check_polarity(self.p_device, "p", "pull-up device")
+
+    @property
+    def ports(self):
+        return ("BL", "BLB", "WE", "D", "VDD", "VSS")
+
+
 # -------------------------------- generators --------------------------------
 
 # module of severn.layout and severn.schematic that draws each kind of cell
@@ -315,6 +372,8 @@ MODULES = {
     GuardRing:        "guard_ring",
     Bitcell:          "bitcell",
     BitcellArray:     "bitcell_array",
+    Precharge:        "precharge",
+    WriteDriver:      "write_driver",
 }
 
 
@@ -338,4 +397,6 @@ CELLS = {
     "guard_ring_ntap":   GuardRing("ntap", inner_w=3.0, inner_h=2.0),
     "bitcell":           Bitcell(),
     "bitcell_array_2x2": BitcellArray(Bitcell(), rows=2, columns=2),
+    "precharge":         Precharge(),
+    "write_driver":      WriteDriver(),
 }
