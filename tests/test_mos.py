@@ -79,6 +79,18 @@ def test_drawer_refuses_an_undersized_device():
         mos.draw_row(canvas, "pfet_01v8_lvt", 1000, 150, ["VDD", "GA", "VDD"], ["DA", "DA", "S", "S"], 0)
 
 
+def test_drawer_refuses_a_narrower_pitch():
+    canvas = Canvas("bad")
+    with pytest.raises(ValueError, match="under the 520 nm gate pitch"):
+        mos.draw_row(canvas, "nfet_01v8", 420, 150, ["D"], ["DB", "VSS"], 0, pitch=500)
+
+
+def test_wider_pitch_moves_the_strips_apart():
+    canvas = Canvas("wide")
+    row = mos.draw_row(canvas, "nfet_01v8", 420, 150, ["D"], ["DB", "VSS"], 0, pitch=800)
+    assert row.strip_x == [-400, 400] and row.pitch == 800
+
+
 def test_canvas_refuses_off_grid_boxes():
     canvas = Canvas("bad")
     with pytest.raises(OffGrid):

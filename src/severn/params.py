@@ -324,8 +324,8 @@ class Precharge:
     def __post_init__(self):
         check_device(self.device, self.w, self.l)
         check_polarity(self.device, "p", "precharge device")
-        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers not in (1, 2):
-            raise ValueError(f"fingers = {self.fingers!r}: a pull-up has 1 or 2 fingers, because a third "
+        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers not in (1, 2, 3):
+            raise ValueError(f"fingers = {self.fingers!r}: a pull-up has 1 to 3 fingers, because a fourth "
                              "takes the row past the column pitch")
 
     @property

@@ -25,11 +25,11 @@ def head_offset(polarity):
     return rule("poly_licon_diff_space")
 
 
-def strip_trim(l, polarity):
+def strip_trim(l, polarity, pitch=None):
     """How far a strip's met1 stops short of the diffusion edge, so that it
     clears the gate pads beside it (m1.2) where the pitch is tight."""
     space = rule("m1_space")
-    across = gate_pitch(l) // 2 - STRIP_M1 // 2 - PAD_M1 // 2
+    across = (pitch or gate_pitch(l)) // 2 - STRIP_M1 // 2 - PAD_M1 // 2
     along = head_offset(polarity) - PAD_DOWN
     if across >= space:
         return 0
@@ -111,10 +111,11 @@ def npc_band(canvas, xs, y_licon, l):
 
 # ----------------------------------- row ------------------------------------
 
-def draw_row(canvas, device, w, l, gate_nets, strip_nets, y_center, heads=None, x_center=0):
+def draw_row(canvas, device, w, l, gate_nets, strip_nets, y_center, heads=None, x_center=0, pitch=None):
     """Draws one row of gates on a fixed pitch with shared, contacted source
     and drain strips. heads maps "top" and "bottom" to the gate indices that
-    get a contacted end there; the rest stop at the poly end cap."""
+    get a contacted end there; the rest stop at the poly end cap. pitch may
+    widen the gate pitch, never narrow it."""
     dev = tech.device(device)
     if len(strip_nets) != len(gate_nets) + 1:
         raise ValueError(f"{len(gate_nets)} gates need {len(gate_nets) + 1} strips, not {len(strip_nets)}")
@@ -123,7 +124,10 @@ def draw_row(canvas, device, w, l, gate_nets, strip_nets, y_center, heads=None, 
     if heads is None:
         heads = {"top": set(range(len(gate_nets))), "bottom": set(range(len(gate_nets)))}
 
-    pitch = gate_pitch(l)
+    if pitch is None:
+        pitch = gate_pitch(l)
+    elif pitch < gate_pitch(l) or pitch % (2 * tech.GRID):
+        raise ValueError(f"pitch = {pitch} nm is under the {gate_pitch(l)} nm gate pitch or off the grid")
     count = len(strip_nets)
     strip_x = [x_center + (2 * j - (count - 1)) * pitch // 2 for j in range(count)]
     gate_x = [(a + b) // 2 for a, b in zip(strip_x, strip_x[1:])]
@@ -145,7 +149,7 @@ def draw_row(canvas, device, w, l, gate_nets, strip_nets, y_center, heads=None, 
         canvas.box("nwell", x_left - grow, y_bottom - tall, x_right + grow, y_top + tall)
 
     # source and drain strips
-    trim = strip_trim(l, dev.polarity)
+    trim = strip_trim(l, dev.polarity, pitch)
     margin = max(rule("diff_enclose_licon_one"), trim + rule("m1_enclose_mcon_one"))
     contacts = max(1, (w - 2 * margin + rule("mcon_space")) // CONTACT_PITCH)
     ys = [y_center + (2 * k - (contacts - 1)) * CONTACT_PITCH // 2 for k in range(contacts)]
