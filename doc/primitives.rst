@@ -495,3 +495,84 @@ check must then fail. The gates are not balanced. GA carries 30 aF more than
 GB in matched_pair_cc_n, and GB 88 aF more than GA in matched_pair_cc_n_std,
 which is small against a bitline but is listed with the sense amplifier
 layout.
+
+10. Column cells
+================
+
+The precharge and the write driver sit at the ends of a bitline column. Each
+is exactly the 5.0 um pitch wide, from -2.5 um to +2.5 um about the column
+centre, with BL and BLB on 0.20 um met2 at -1.10 um and +1.10 um over the whole
+height, so that they abut the bitcell column without a jog. The rails and the
+control lines PCHB and WE are met1 across the whole width and join in the next
+column. Each cell ties its own wells under its rails. Every shape but the
+bitlines stays 0.17 um inside the top and bottom edges, and on the side that
+faces the array (PCHB's side of the precharge, WE's side of the write driver)
+the nwell stays 0.635 um inside, half of nwell.2a.
+
+The ports are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - function
+   * - precharge
+     - BL, BLB, PCHB, VDD
+     - PCHB low pulls BL and BLB to VDD and joins them
+   * - write_driver
+     - BL, BLB, WE, D, VDD, VSS
+     - WE high pulls BLB low for D = 1 and BL low for D = 0
+
+The precharge is one p row of 1.0/0.15 um fingers, two for each pull-up and
+one for the equaliser. Each finger is a device of its own in the schematic,
+because ngspice bins an nf = 2 device on its total width unless wnflag is set,
+which gave it a third less current than the two fingers that Magic extracts.
+The write driver holds two 2.0/0.15 um n devices in series from each bitline
+to VSS, WE's next to the bitline, and a 0.42/0.84 um inverter that makes DB.
+D must settle 0.5 ns before WE and the word line rise at ss -40 C, because the
+inverter's pull-up is slow there.
+
+The table below gives the extracted netlists in a column of one bitcell with
+10 fF on each bitline. The restore error is VDD less BL 1 ns after PCHB falls
+from BL at 0 V. The write time runs from the word line at 50 % to the crossing
+of Q and QB, with WE rising with the word line and D settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - restore error (mV)
+     - write time (ps)
+   * - ss, -40 C
+     - 1.3
+     - 302
+   * - tt, 27 C
+     - 0.0
+     - 207
+   * - ff, 125 C
+     - 0.0
+     - 163
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width x height (um)
+     - wiring (fF)
+   * - precharge
+     - 5.0 x 2.795
+     - 4.81
+   * - write_driver
+     - 5.0 x 6.825
+     - 8.31
+
+.. figure:: pictures/precharge.png
+   :width: 60%
+
+   precharge
+
+.. figure:: pictures/write_driver.png
+   :width: 60%
+
+   write_driver
