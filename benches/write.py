@@ -1,0 +1,395 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# write.py    Deck and figures of the column write bench
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+TEMPLATE = Path(__file__).resolve().with_suffix(".sp")
+
+# column
+ROWS = 16
+WRITE_ZERO = 5
+WRITE_ONE = 10
+WORD_LINES = {WRITE_ZERO: "WLZERO", WRITE_ONE: "WLONE"}
+
+# cells and their ports, in the schematic's order
+BITCELL = "bitcell"
+BITCELL_PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
+PERIPHERY = {"precharge": ("BL", "BLB", "PCHB", "VDD"),
+             "write_driver": ("BL", "BLB", "WE", "D", "VDD", "VSS")}
+
+# storage nodes must sit this close to their rail, as a fraction of VDD
+TOLERANCE = 0.10
+
+# end of a restore, as a fraction of VDD on the rising PCHB
+RESTORE_END = 0.01
+
+# Every ngspice run of the bench reads this from its own folder, because the
+# command runs outside signoff's deck folder.
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+# lines of the ngspice log that void a run, and the warning of a dropped .ic
+LOG_FAULTS = re.compile(r"error|timestep too small|singular matrix|aborted", re.IGNORECASE)
+DROPPED = re.compile(r"non-existent node", re.IGNORECASE)
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class BenchError(Exception):
+    pass
+
+
+# --------------------------------- netlist ----------------------------------
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise BenchError(f"continuation with nothing to continue: {raw!r}")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuits(text):
+    """Ports and body lines of every subcircuit, by lowercase name."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise BenchError(f"subcircuit {current} has no .ends before {line!r}")
+            if len(words) < 2:
+                raise BenchError(f"subcircuit without a name: {line!r}")
+            current = words[1].lower()
+            ports = [w.lower() for w in words[2:] if "=" not in w and w.lower() != "params:"]
+            found[current] = {"ports": ports, "lines": []}
+        elif keyword == ".ends":
+            if current is None:
+                raise BenchError(f".ends outside a subcircuit: {line!r}")
+            current = None
+        elif current is not None:
+            found[current]["lines"].append(line)
+    if current is not None:
+        raise BenchError(f"subcircuit {current} has no .ends")
+    return found
+
+
+def transistors(lines):
+    """(drain, gate, source, bulk, polarity) of every MOS device in a body."""
+    found = []
+    for line in lines:
+        bare = re.sub(r"'[^']*'|\{[^}]*\}", "''", line)
+        words = [w.lower() for w in bare.split() if "=" not in w]
+        if words[0][0] not in "xm":
+            continue
+        model = words[-1]
+        polarity = "n" if re.search(r"nfet|nmos", model) else "p" if re.search(r"pfet|pmos", model) else None
+        if polarity is None:
+            continue
+        nets = words[1:-1]
+        if len(nets) != 4:
+            raise BenchError(f"a transistor needs 4 nets, not {len(nets)}: {line!r}")
+        found.append((*nets, polarity))
+    return found
+
+
+def storage_nets(text):
+    """The bitcell's storage nets, the one on BL's side first."""
+    cells = subcircuits(text)
+    if BITCELL not in cells:
+        raise BenchError(f"no subcircuit {BITCELL} in the netlist")
+    ports = cells[BITCELL]["ports"]
+    if len(ports) != len(BITCELL_PORTS):
+        raise BenchError(f"{BITCELL} has {len(ports)} ports, not {len(BITCELL_PORTS)}")
+    bitline, complement, wordline = ports[:3]
+    devices = transistors(cells[BITCELL]["lines"])
+
+    # access devices
+    nodes = []
+    for line in (bitline, complement):
+        inner = {s if d == line else d for d, g, s, _, _ in devices if g == wordline and line in (d, s)}
+        if len(inner) != 1:
+            raise BenchError(f"{BITCELL}: {len(inner)} nets reach {line} through a device gated by "
+                             f"{wordline}, not 1 ({', '.join(sorted(inner)) or 'none'})")
+        nodes.append(inner.pop())
+    q, qb = nodes
+    if q == qb or q in ports or qb in ports:
+        raise BenchError(f"{BITCELL}: access devices end on {q} and {qb}, not on two inner nets")
+
+    # cross-coupled inverters
+    for node, other in ((q, qb), (qb, q)):
+        for polarity in "np":
+            if not any(g == node and other in (d, s) and kind == polarity for d, g, s, _, kind in devices):
+                raise BenchError(f"{BITCELL}: {node} gates no {polarity}fet on {other}, "
+                                 "so it is not a storage net")
+    return q, qb
+
+
+def check_periphery(text):
+    cells = subcircuits(text)
+    for name, ports in PERIPHERY.items():
+        if name not in cells:
+            raise BenchError(f"no subcircuit {name} in the netlist")
+        if len(cells[name]["ports"]) != len(ports):
+            raise BenchError(f"{name} has {len(cells[name]['ports'])} ports, not {len(ports)}")
+
+
+# ---------------------------------- column ----------------------------------
+
+def initial_bits():
+    """Alternating data, with each written cell at the complement of its new bit."""
+    bits = {row: row % 2 for row in range(ROWS)}
+    bits[WRITE_ZERO], bits[WRITE_ONE] = 1, 0
+    return bits
+
+
+def intended(bits, q, qb):
+    """Rail of every storage node, 1 for VDD and 0 for VSS."""
+    rails = {}
+    for row, bit in bits.items():
+        rails[f"xcell{row}.{q}"] = bit
+        rails[f"xcell{row}.{qb}"] = 1 - bit
+    return rails
+
+
+def column(q, qb, vdd):
+    lines = ["* column: 16 bitcells on one bitline pair, with their initial states", ""]
+    for row in range(ROWS):
+        wordline = WORD_LINES.get(row, f"WL{row}")
+        lines.append(f"xcell{row} BL BLB {wordline} VDD VSS {BITCELL}")
+        if row not in WORD_LINES:
+            lines.append(f"vwl{row} {wordline} 0 0")
+
+    lines.append("")
+    for row, bit in initial_bits().items():
+        high, low = (q, qb) if bit else (qb, q)
+        lines.append(f".ic v(xcell{row}.{high})={vdd:g} v(xcell{row}.{low})=0")
+
+    lines.append("")
+    lines.append(".save v(bl) v(blb) v(pchb) v(we) v(d) v(wlzero) v(wlone)")
+    for row in range(ROWS):
+        lines.append(f".save v(xcell{row}.{q}) v(xcell{row}.{qb})")
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(folder, netlist, header, vdd):
+    """Deck, column and ngspice set-up in folder; the storage nets found."""
+    folder = Path(folder)
+    text = Path(netlist).read_text()
+    q, qb = storage_nets(text)
+    check_periphery(text)
+
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        if Path(source).resolve() != (folder / name).resolve():
+            shutil.copyfile(source, folder / name)
+    shutil.copyfile(TEMPLATE, folder / "write.sp")
+    (folder / "column.spice").write_text(column(q, qb, vdd))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return q, qb
+
+
+# -------------------------------- simulation --------------------------------
+
+def number(word):
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumkg])?s?", word.lower())
+    if not match:
+        raise BenchError(f"not a number: {word!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def stop_time(deck):
+    match = re.search(r"^\s*tran\s+\S+\s+(\S+)", deck, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError("the deck has no tran line")
+    return number(match.group(1))
+
+
+def read_raw(path):
+    """Real vectors of an ngspice binary raw file, by lowercase node name."""
+    data = Path(path).read_bytes()
+    head, found, body = data.partition(b"Binary:\n")
+    if not found:
+        raise BenchError(f"{path} is not a binary raw file")
+    fields, names = {}, []
+    lines = head.decode(errors="replace").splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            names = [entry.split()[1].lower() for entry in lines[index + 1:] if entry.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        variables, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path} has no variable or point count") from None
+    if "complex" in fields.get("Flags", "") or len(names) != variables:
+        raise BenchError(f"{path}: expected {variables} real vectors, read {len(names)}")
+    if len(body) < 8 * variables * points:
+        raise BenchError(f"{path} holds fewer than {points} points")
+    values = struct.unpack(f"<{variables * points}d", body[:8 * variables * points])
+    vectors = {}
+    for column_index, name in enumerate(names):
+        node = re.fullmatch(r"v\((.*)\)", name)
+        vectors[node.group(1) if node else name] = values[column_index::variables]
+    return vectors
+
+
+def simulate(folder):
+    """Vectors of the run in folder, and the log's lines on dropped .ic nodes."""
+    folder = Path(folder)
+    run = subprocess.run(["ngspice", "-b", "write.sp", "-o", "write.log"], cwd=folder,
+                         capture_output=True, text=True)
+    log = (folder / "write.log").read_text() if (folder / "write.log").exists() else run.stdout
+    faults = [line.strip() for line in log.splitlines() if LOG_FAULTS.search(line)]
+    if run.returncode != 0 or faults:
+        raise BenchError(f"ngspice exit {run.returncode}: " + "; ".join(faults or [run.stderr.strip()]))
+    if not (folder / "write.raw").exists():
+        raise BenchError("ngspice wrote no write.raw")
+    vectors = read_raw(folder / "write.raw")
+    stop = stop_time((folder / "write.sp").read_text())
+    if "time" not in vectors or vectors["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the transient stopped before {stop * 1e9:g} ns")
+    return vectors, [line.strip() for line in log.splitlines() if DROPPED.search(line)]
+
+
+# -------------------------------- measuring ---------------------------------
+
+def rail_problems(values, rails, vdd, when):
+    """Nodes that are missing or further than 10 % of VDD from their rail."""
+    problems = []
+    for node, bit in rails.items():
+        if node not in values:
+            problems.append(f"{node} is not in the results")
+            continue
+        target = vdd * bit
+        if abs(values[node] - target) > TOLERANCE * vdd:
+            problems.append(f"{node} = {values[node]:.3f} V {when}, not within "
+                            f"{TOLERANCE * vdd * 1000:.0f} mV of {target:g} V")
+    return problems
+
+
+def level_crossing(time, wave, level, after=0.0, rising=True):
+    """First time after `after` at which wave crosses level in one direction."""
+    for k in range(1, len(time)):
+        if time[k] <= after:
+            continue
+        below, above = wave[k - 1] - level, wave[k] - level
+        if (below < 0 <= above) if rising else (below > 0 >= above):
+            return time[k - 1] + (time[k] - time[k - 1]) * -below / (above - below)
+    return None
+
+
+def value_at(time, wave, when):
+    for k in range(1, len(time)):
+        if time[k] >= when:
+            share = (when - time[k - 1]) / (time[k] - time[k - 1])
+            return wave[k - 1] + share * (wave[k] - wave[k - 1])
+    raise BenchError(f"no result at {when * 1e9:g} ns")
+
+
+def worst(figures):
+    """The largest of several figures, such as the slower write."""
+    if not figures:
+        raise BenchError("nothing to choose the worst from")
+    return max(figures.values())
+
+
+def check_start(vectors, dropped, q, qb, vdd):
+    """Every storage node at its rail at the first time point, and no .ic dropped."""
+    rails = intended(initial_bits(), q, qb)
+    first = {node: vectors[node][0] for node in rails if node in vectors}
+    problems = rail_problems(first, rails, vdd, "at the first time point") + dropped
+    if problems:
+        raise BenchError("initial conditions not applied: " + "; ".join(problems))
+
+
+def measure(vectors, q, qb, vdd):
+    """Write time of each polarity and the bitlines' distance from VDD after restore."""
+    time = vectors["time"]
+    figures = {}
+    bits = initial_bits()
+    for polarity, row, wordline in (("zero", WRITE_ZERO, "wlzero"), ("one", WRITE_ONE, "wlone")):
+        cell_q, cell_qb = vectors[f"xcell{row}.{q}"], vectors[f"xcell{row}.{qb}"]
+        rise = level_crossing(time, vectors[wordline], vdd / 2)
+        fall = level_crossing(time, vectors[wordline], vdd / 2, after=rise or 0.0, rising=False)
+        if rise is None or fall is None:
+            raise BenchError(f"{wordline} has no pulse")
+        difference = [a - b for a, b in zip(cell_q, cell_qb)]
+        flip = level_crossing(time, difference, 0.0, after=rise, rising=polarity == "one")
+        if flip is None or flip > fall:
+            raise BenchError(f"cell {row} was not written to {polarity} while {wordline} was high")
+        figures[f"write_{polarity}_ns"] = (flip - rise) * 1e9
+
+        # The bitlines are read where PCHB has risen by 1 % of VDD, the end of
+        # its 1 ns low phase. At the edge's 50 % point it has already coupled
+        # about 25 mV onto them through the precharge gates.
+        start = level_crossing(time, vectors["pchb"], vdd / 2, after=fall, rising=False)
+        end = level_crossing(time, vectors["pchb"], RESTORE_END * vdd, after=start or fall)
+        if start is None or end is None:
+            raise BenchError(f"no precharge after {wordline} falls")
+        sag = {line: vdd - value_at(time, vectors[line], end) for line in ("bl", "blb")}
+        figures[f"restore_{polarity}_mv"] = worst(sag) * 1000
+
+        # data of the whole column after the restore
+        bits[row] = 1 if polarity == "one" else 0
+        rails = intended(bits, q, qb)
+        held = {node: value_at(time, vectors[node], end) for node in rails if node in vectors}
+        problems = rail_problems(held, rails, vdd, f"at {end * 1e9:.2f} ns")
+        if problems:
+            raise BenchError("column data wrong after the write: " + "; ".join(problems))
+
+    figures["write_time_ns"] = worst({k: v for k, v in figures.items() if k.startswith("write_")})
+    figures["restore_mv"] = worst({k: v for k, v in figures.items() if k.startswith("restore_")})
+    return figures
+
+
+# ----------------------------------- main -----------------------------------
+
+def main(argv):
+    steps = argv[1:] or ["deck", "measure"]
+    if any(step not in ("deck", "measure") for step in steps):
+        print("usage: write.py [deck] [measure]", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as missing:
+        print(f"write: SIGNOFF_DIR, _NETLIST, _HEADER and _VDD must be set ({missing})", file=sys.stderr)
+        return 1
+
+    try:
+        if "deck" in steps:
+            write_deck(folder, netlist, header, vdd)
+        q, qb = storage_nets(netlist.read_text())
+        if "measure" in steps:
+            vectors, dropped = simulate(folder)
+            check_start(vectors, dropped, q, qb, vdd)
+            figures = measure(vectors, q, qb, vdd)
+            for name, value in figures.items():
+                print(f"{name} = {value:.4f}")
+    except (BenchError, OSError) as failure:
+        print(f"write: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
