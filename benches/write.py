@@ -324,7 +324,8 @@ def measure(vectors, q, qb, vdd):
     time = vectors["time"]
     figures = {}
     bits = initial_bits()
-    for polarity, row, wordline in (("zero", WRITE_ZERO, "wlzero"), ("one", WRITE_ONE, "wlone")):
+    for polarity, row, wordline, pulled in (("zero", WRITE_ZERO, "wlzero", "bl"),
+                                            ("one", WRITE_ONE, "wlone", "blb")):
         cell_q, cell_qb = vectors[f"xcell{row}.{q}"], vectors[f"xcell{row}.{qb}"]
         rise = level_crossing(time, vectors[wordline], vdd / 2)
         fall = level_crossing(time, vectors[wordline], vdd / 2, after=rise or 0.0, rising=False)
@@ -335,6 +336,12 @@ def measure(vectors, q, qb, vdd):
         if flip is None or flip > fall:
             raise BenchError(f"cell {row} was not written to {polarity} while {wordline} was high")
         figures[f"write_{polarity}_ns"] = (flip - rise) * 1e9
+
+        # pulled bitline at VDD / 2, the hand estimate's own figure
+        half = level_crossing(time, vectors[pulled], vdd / 2, after=rise, rising=False)
+        if half is None:
+            raise BenchError(f"{pulled} never fell to VDD / 2 while {wordline} was high")
+        figures[f"fall_{polarity}_ns"] = (half - rise) * 1e9
 
         # The bitlines are read where PCHB has risen by 1 % of VDD, the end of
         # its 1 ns low phase. At the edge's 50 % point it has already coupled
@@ -359,12 +366,119 @@ def measure(vectors, q, qb, vdd):
     return figures
 
 
+# -------------------------------- estimate ----------------------------------
+
+# Zero-bias junction and overlap coefficients of nfet_01v8 and pfet_01v8 in
+# the kit's tt models (cjs, cjsws, cjswgs, cgdo), in fF per um^2 and per um.
+# Reverse bias lowers the junction part, so the estimate reads somewhat slow.
+COEFFICIENTS = {"n": {"area": 1.35, "side": 0.0367, "gate_edge": 0.238, "overlap": 0.245},
+                "p": {"area": 0.741, "side": 0.0989, "gate_edge": 0.239, "overlap": 0.0525}}
+
+DRIVER_DECK = """Write driver pull-down current against the bitline level
+.include header.spice
+.include cells.spice
+vdd   VDD   0 {vdd}
+vss   VSS   0 0
+vwe   WE    0 {vdd}
+vhigh DHIGH 0 {vdd}
+vline LINE  0 {vdd}
+vzero LINE  BLZERO 0
+vone  LINE  BLBONE 0
+xzero BLZERO VDD    WE VSS   VDD VSS write_driver
+xone  VDD    BLBONE WE DHIGH VDD VSS write_driver
+.control
+set filetype=binary
+dc vline {low} {high} {step}
+write driver.raw
+quit
+.endc
+.end
+"""
+
+
+def parameters(line):
+    values = {}
+    for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+        try:
+            values[key.lower()] = number(value)
+        except BenchError:
+            raise BenchError(f"the estimate needs numeric device sizes: {line!r}") from None
+    return values
+
+
+def bitline_capacitance(text):
+    """Capacitance on BL in fF: wiring from the extracted netlist, and the
+    junction and overlap of every device terminal on BL at zero bias."""
+    cells = subcircuits(text)
+    total = 0.0
+    for name, count in ((BITCELL, ROWS), ("precharge", 1), ("write_driver", 1)):
+        if name not in cells:
+            raise BenchError(f"no subcircuit {name} in the netlist")
+        bitline = cells[name]["ports"][0]
+        own = 0.0
+        for line in cells[name]["lines"]:
+            words = line.lower().split()
+            if words[0][0] == "c" and len(words) >= 4 and words[1] != words[2] and bitline in words[1:3]:
+                own += number(words[3]) * 1e15
+        for device_line, (drain, _, source, _, polarity) in zip(
+                [line for line in cells[name]["lines"] if transistors([line])],
+                transistors(cells[name]["lines"])):
+            size = parameters(device_line)
+            k = COEFFICIENTS[polarity]
+            for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                if terminal != bitline:
+                    continue
+                if not {"w", area, perimeter} <= size.keys():
+                    raise BenchError(f"no w, {area} or {perimeter} on {device_line!r}")
+                w = size["w"]
+                own += (size[area] * k["area"] + (size[perimeter] - w) * k["side"]
+                        + w * (k["gate_edge"] + k["overlap"]))
+        total += count * own
+    return total
+
+
+def driver_current(folder, vdd, steps=30):
+    """Harmonic mean of the driver's pull-down current in uA, each polarity,
+    over a bitline falling from VDD to VDD / 2."""
+    folder = Path(folder)
+    step = vdd / 2 / steps
+    deck = DRIVER_DECK.replace("{low}", f"{vdd / 2:g}").replace("{high}", f"{vdd:g}")
+    (folder / "driver.sp").write_text(deck.replace("{step}", f"{step:g}"))
+    run = subprocess.run(["ngspice", "-b", "driver.sp", "-o", "driver.log"], cwd=folder,
+                         capture_output=True, text=True)
+    log = (folder / "driver.log").read_text() if (folder / "driver.log").exists() else ""
+    faults = [line.strip() for line in log.splitlines() if LOG_FAULTS.search(line)]
+    if run.returncode != 0 or faults or not (folder / "driver.raw").exists():
+        raise BenchError(f"driver DC run failed: " + "; ".join(faults or [run.stderr.strip()]))
+    vectors = read_raw(folder / "driver.raw")
+    currents = {}
+    for polarity in ("zero", "one"):
+        wave = vectors.get(f"i(v{polarity})") or vectors.get(f"v{polarity}#branch")
+        if wave is None or len(wave) != steps + 1 or min(wave) <= 0:
+            raise BenchError(f"no positive pull-down current through v{polarity}")
+        # trapezoids of dV / I
+        inverse = sum((1 / a + 1 / b) / 2 for a, b in zip(wave, wave[1:])) / steps
+        currents[polarity] = 1e6 / inverse
+    return currents
+
+
+def estimate(folder, text, vdd):
+    """Bitline discharge time C * (VDD / 2) / I of each polarity, in ns."""
+    capacitance = bitline_capacitance(text)
+    currents = driver_current(folder, vdd)
+    figures = {"bitline_ff": capacitance}
+    for polarity, current in currents.items():
+        figures[f"driver_{polarity}_ua"] = current
+        figures[f"estimate_{polarity}_ns"] = capacitance * 1e-15 * vdd / 2 / (current * 1e-6) * 1e9
+    return figures
+
+
 # ----------------------------------- main -----------------------------------
 
 def main(argv):
     steps = argv[1:] or ["deck", "measure"]
-    if any(step not in ("deck", "measure") for step in steps):
-        print("usage: write.py [deck] [measure]", file=sys.stderr)
+    if any(step not in ("deck", "measure", "estimate") for step in steps):
+        print("usage: write.py [deck] [measure] [estimate]", file=sys.stderr)
         return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -384,6 +498,9 @@ def main(argv):
             check_start(vectors, dropped, q, qb, vdd)
             figures = measure(vectors, q, qb, vdd)
             for name, value in figures.items():
+                print(f"{name} = {value:.4f}")
+        if "estimate" in steps:
+            for name, value in estimate(folder, netlist.read_text(), vdd).items():
                 print(f"{name} = {value:.4f}")
     except (BenchError, OSError) as failure:
         print(f"write: {failure}", file=sys.stderr)

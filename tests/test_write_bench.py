@@ -157,6 +157,14 @@ def pulse(time, edges):
     return wave
 
 
+def dip(time, start, level):
+    """A bitline pulled from level to 0 in 200 ps from start, and back to
+    level while PCHB is low."""
+    down = ramp(time, start, start + 200e-12, level, 0.0)
+    up = ramp(time, start + 1.3e-9, start + 1.8e-9, 0.0, level)
+    return [a + b for a, b in zip(down, up)]
+
+
 def column_run(zero_flip, one_flip, bl_sag, blb_sag):
     """Waves of the deck's two cycles, the written cells flipping after the
     word line's 50 % point by the times given."""
@@ -166,7 +174,7 @@ def column_run(zero_flip, one_flip, bl_sag, blb_sag):
                "wlone": pulse(time, [(5.2e-9, 6.2e-9)]),
                "pchb": [VDD - v for v in pulse(time, [(0.0, 1.0e-9), (2.45e-9, 3.5e-9),
                                                       (4.0e-9, 5.0e-9), (6.45e-9, 7.5e-9)])],
-               "bl": [VDD - bl_sag] * len(time), "blb": [VDD - blb_sag] * len(time)}
+               "bl": dip(time, 1.225e-9, VDD - bl_sag), "blb": dip(time, 5.225e-9, VDD - blb_sag)}
     for row, bit in bench.initial_bits().items():
         vectors[f"xcell{row}.q"] = [VDD * bit] * len(time)
         vectors[f"xcell{row}.qb"] = [VDD * (1 - bit)] * len(time)
