@@ -28,8 +28,8 @@ PERIPHERY = {"precharge": ("BL", "BLB", "PCHB", "VDD"),
 # storage nodes must sit this close to their rail, as a fraction of VDD
 TOLERANCE = 0.10
 
-# end of a restore, as a fraction of VDD on the rising PCHB
-RESTORE_END = 0.01
+# restore time, from PCHB falling through 50 %
+RESTORE = 1e-9
 
 # Every ngspice run of the bench reads this from its own folder, because the
 # command runs outside signoff's deck folder.
@@ -343,11 +343,11 @@ def measure(vectors, q, qb, vdd):
             raise BenchError(f"{pulled} never fell to VDD / 2 while {wordline} was high")
         figures[f"fall_{polarity}_ns"] = (half - rise) * 1e9
 
-        # The bitlines are read where PCHB has risen by 1 % of VDD, the end of
-        # its 1 ns low phase. At the edge's 50 % point it has already coupled
-        # about 25 mV onto them through the precharge gates.
+        # The bitlines are read 1 ns after PCHB falls through 50 %, before its
+        # rising edge, which couples about 0.1 V onto them through the
+        # precharge gates.
         start = level_crossing(time, vectors["pchb"], vdd / 2, after=fall, rising=False)
-        end = level_crossing(time, vectors["pchb"], RESTORE_END * vdd, after=start or fall)
+        end = start + RESTORE if start is not None else None
         if start is None or end is None:
             raise BenchError(f"no precharge after {wordline} falls")
         sag = {line: vdd - value_at(time, vectors[line], end) for line in ("bl", "blb")}

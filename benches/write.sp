@@ -19,7 +19,8 @@ xdriver    BL BLB WE D VDD VSS write_driver
 
 * Two 4 ns cycles. Each cycle precharges for 1 ns, raises the word line and
 * WE together for 1 ns, drops WE 100 ps after the word line, and restores the
-* bitlines with PCHB fully low from 2.5 to 3.5 ns.
+* bitlines with PCHB low from 2.45 to 3.5 ns. write.py reads the bitlines
+* 1 ns after PCHB falls through 50 %, 25 ps before it rises.
 *            time   value     time   value     time   value     time   value
 vpchb PCHB 0 pwl(0      0         1.0n   0         1.05n  {vdd}     2.45n  {vdd}
 +                2.5n   0         3.5n   0         3.55n  {vdd}     4.0n   {vdd}

@@ -4,6 +4,8 @@
 
 import importlib.util
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -212,3 +214,64 @@ def test_a_disturbed_idle_cell_fails():
     vectors["xcell3.q"] = [0.6] * 1601
     with pytest.raises(bench.BenchError, match="xcell3.q"):
         bench.measure(vectors, "q", "qb", VDD)
+
+
+# ------------------------------- end to end ---------------------------------
+
+def run_bench(folder, *steps):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                       SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, str(SCRIPT), *steps], env=environment, capture_output=True,
+                          text=True, timeout=120)
+
+
+def typical_models():
+    """The tt section of the kit's combined library, with absolute paths.
+    ngspice takes about 4 s longer to read the same models through .lib."""
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT must name the kit's folder"
+    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    text = (combined / "sky130.lib.spice").read_text()
+    section = re.search(r"^\.lib tt\n(.*?)^\.endl tt", text, re.MULTILINE | re.DOTALL)
+    assert section, "no tt section in the kit's combined library"
+    return re.sub(r"^\.include (\S+)", lambda m: f".include {combined / m.group(1)}", section.group(1),
+                  flags=re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def schematic_column(netlists, tmp_path_factory):
+    """The schematic cells of the bench with the kit's tt models."""
+    folder = tmp_path_factory.mktemp("write")
+    (folder / "header.spice").write_text(f"* tt\n{typical_models()}.temp 27\n.param vdd={VDD}\n")
+    (folder / "cells.spice").write_text("".join(netlists[name] for name in ("write_driver", "precharge", "bitcell")))
+    return folder
+
+
+def figures(output):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+
+def test_column_writes_both_polarities(schematic_column, tmp_path):
+    shutil.copytree(schematic_column, tmp_path, dirs_exist_ok=True)
+    run = run_bench(tmp_path)
+    assert run.returncode == 0, run.stderr
+    found = figures(run.stdout)
+    assert 0 < found["write_zero_ns"] < 0.5 and 0 < found["write_one_ns"] < 0.5
+    assert found["write_time_ns"] == max(found["write_zero_ns"], found["write_one_ns"])
+    assert 0 <= found["restore_mv"] < 10
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("v(xcell3.q)=1.2 v(xcell3.qb)=0", "v(xcel3.q)=1.2 v(xcel3.qb)=0", "xcell3.q = 0.5"),
+    ("v(xcell3.q)=1.2", "v(xcell3.qx)=1.2", "non-existent node - xcell3.qx"),
+])
+def test_an_initial_condition_on_a_missing_node_fails_the_run(schematic_column, tmp_path, old, new, message):
+    shutil.copytree(schematic_column, tmp_path, dirs_exist_ok=True)
+    assert run_bench(tmp_path, "deck").returncode == 0
+    column = tmp_path / "column.spice"
+    assert old in column.read_text()
+    column.write_text(column.read_text().replace(old, new))
+    run = run_bench(tmp_path, "measure")
+    assert run.returncode != 0
+    assert "initial conditions not applied" in run.stderr and message in run.stderr
+    assert "write_time_ns" not in run.stdout
