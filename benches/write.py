@@ -3,6 +3,7 @@
 # write.py    Deck and figures of the column write bench
 # ----------------------------------------------------------------------------
 
+import ast
 import os
 import re
 import shutil
@@ -321,6 +322,9 @@ def check_start(vectors, dropped, q, qb, vdd):
 
 def measure(vectors, q, qb, vdd):
     """Write time of each polarity and the bitlines' distance from VDD after restore."""
+    missing = [name for name in ("time", "bl", "blb", "pchb", "wlzero", "wlone") if name not in vectors]
+    if missing:
+        raise BenchError("not in the results: " + ", ".join(missing))
     time = vectors["time"]
     figures = {}
     bits = initial_bits()
@@ -347,9 +351,9 @@ def measure(vectors, q, qb, vdd):
         # rising edge, which couples about 0.1 V onto them through the
         # precharge gates.
         start = level_crossing(time, vectors["pchb"], vdd / 2, after=fall, rising=False)
-        end = start + RESTORE if start is not None else None
-        if start is None or end is None:
+        if start is None:
             raise BenchError(f"no precharge after {wordline} falls")
+        end = start + RESTORE
         sag = {line: vdd - value_at(time, vectors[line], end) for line in ("bl", "blb")}
         figures[f"restore_{polarity}_mv"] = worst(sag) * 1000
 
@@ -396,18 +400,53 @@ quit
 """
 
 
+def expression(text, names):
+    """Value of a netlister's size expression such as int((nf+1)/2) * w/nf * 0.29."""
+    operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
+                 ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b}
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.Name) and node.id.lower() in names:
+            return names[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in operators:
+            return operators[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id == "int"
+                and len(node.args) == 1):
+            return int(value(node.args[0]))
+        raise BenchError(f"cannot evaluate {text!r}")
+
+    try:
+        return value(ast.parse(text, mode="eval").body)
+    except (SyntaxError, ZeroDivisionError):
+        raise BenchError(f"cannot evaluate {text!r}") from None
+
+
 def parameters(line):
+    """Numeric device parameters, with the quoted expressions that can be
+    evaluated from them; the rest are left out."""
+    found = dict((key.lower(), value.strip("'{}")) for key, value in
+                 re.findall(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", line))
     values = {}
-    for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+    for key, text in found.items():
         try:
-            values[key.lower()] = number(value)
+            values[key] = number(text)
         except BenchError:
-            raise BenchError(f"the estimate needs numeric device sizes: {line!r}") from None
+            pass
+    for key, text in found.items():
+        if key not in values:
+            try:
+                values[key] = expression(text, values)
+            except BenchError:
+                pass
     return values
 
 
 def bitline_capacitance(text):
-    """Capacitance on BL in fF: wiring from the extracted netlist, and the
+    """Capacitance on BL in fF: the wiring capacitors of the netlist, and the
     junction and overlap of every device terminal on BL at zero bias."""
     cells = subcircuits(text)
     total = 0.0
@@ -420,9 +459,11 @@ def bitline_capacitance(text):
             words = line.lower().split()
             if words[0][0] == "c" and len(words) >= 4 and words[1] != words[2] and bitline in words[1:3]:
                 own += number(words[3]) * 1e15
-        for device_line, (drain, _, source, _, polarity) in zip(
-                [line for line in cells[name]["lines"] if transistors([line])],
-                transistors(cells[name]["lines"])):
+        for device_line in cells[name]["lines"]:
+            device = transistors([device_line])
+            if not device:
+                continue
+            drain, _, source, _, polarity = device[0]
             size = parameters(device_line)
             k = COEFFICIENTS[polarity]
             for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
@@ -449,7 +490,7 @@ def driver_current(folder, vdd, steps=30):
     log = (folder / "driver.log").read_text() if (folder / "driver.log").exists() else ""
     faults = [line.strip() for line in log.splitlines() if LOG_FAULTS.search(line)]
     if run.returncode != 0 or faults or not (folder / "driver.raw").exists():
-        raise BenchError(f"driver DC run failed: " + "; ".join(faults or [run.stderr.strip()]))
+        raise BenchError("driver DC run failed: " + "; ".join(faults or [run.stderr.strip()]))
     vectors = read_raw(folder / "driver.raw")
     currents = {}
     for polarity in ("zero", "one"):

@@ -189,6 +189,8 @@ def column_run(zero_flip, one_flip, bl_sag, blb_sag):
 @pytest.mark.parametrize("zero, one", [(0.2e-9, 0.3e-9), (0.3e-9, 0.2e-9)])
 def test_write_time_is_the_slower_polarity_in_either_order(zero, one):
     figures = bench.measure(column_run(zero, one, 0.004, 0.004), "q", "qb", VDD)
+    assert figures["fall_zero_ns"] == pytest.approx(0.1, abs=1e-3)
+    assert figures["fall_one_ns"] == pytest.approx(0.1, abs=1e-3)
     assert figures["write_zero_ns"] == pytest.approx(zero * 1e9, abs=1e-3)
     assert figures["write_one_ns"] == pytest.approx(one * 1e9, abs=1e-3)
     assert figures["write_time_ns"] == pytest.approx(0.3, abs=1e-3)
@@ -214,6 +216,29 @@ def test_a_disturbed_idle_cell_fails():
     vectors["xcell3.q"] = [0.6] * 1601
     with pytest.raises(bench.BenchError, match="xcell3.q"):
         bench.measure(vectors, "q", "qb", VDD)
+
+
+# ------------------------------ hand estimate -------------------------------
+
+def test_bitline_capacitance_by_hand():
+    # bitcell: 84 aF of wiring, and X4's source (as 0.2, ps 1.8, w 0.55)
+    cell = 0.084 + 0.2 * 1.35 + 1.25 * 0.0367 + 0.55 * (0.238 + 0.245)
+    # precharge: two p drains (ad 0.25, pd 2.0) of w 0.84 and 0.42
+    precharge = sum(0.25 * 0.741 + (2.0 - w) * 0.0989 + w * (0.239 + 0.0525) for w in (0.84, 0.42))
+    # write driver: one n drain (ad 0.3, pd 2.6, w 1.0)
+    driver = 0.3 * 1.35 + 1.6 * 0.0367 + 1.0 * (0.238 + 0.245)
+    assert bench.bitline_capacitance(COLUMN) == pytest.approx(16 * cell + precharge + driver)
+
+
+def test_netlister_size_expressions_are_evaluated():
+    size = bench.parameters("xMPGL BL WL Q VSS sky130_fd_pr__nfet_01v8 w='0.55' nf='1' "
+                            "ad='int((nf+1)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)'")
+    assert size["ad"] == pytest.approx(0.1595) and size["pd"] == pytest.approx(1.68)
+
+
+def test_a_bitline_device_without_its_area_is_refused():
+    with pytest.raises(bench.BenchError, match="no w, as or ps"):
+        bench.bitline_capacitance(COLUMN.replace(" as=0.2 ps=1.8", ""))
 
 
 # ------------------------------- end to end ---------------------------------
@@ -251,14 +276,20 @@ def figures(output):
             (line.split(" = ") for line in output.splitlines() if " = " in line)}
 
 
-def test_column_writes_both_polarities(schematic_column, tmp_path):
+def test_column_writes_both_polarities_and_meets_the_hand_estimate(schematic_column, tmp_path):
     shutil.copytree(schematic_column, tmp_path, dirs_exist_ok=True)
-    run = run_bench(tmp_path)
+    run = run_bench(tmp_path, "deck", "measure", "estimate")
     assert run.returncode == 0, run.stderr
     found = figures(run.stdout)
     assert 0 < found["write_zero_ns"] < 0.5 and 0 < found["write_one_ns"] < 0.5
     assert found["write_time_ns"] == max(found["write_zero_ns"], found["write_one_ns"])
     assert 0 <= found["restore_mv"] < 10
+
+    # The hand estimate models the pulled bitline's fall to VDD / 2. The rest
+    # of the write time is the cell flipping through its access device.
+    for polarity in ("zero", "one"):
+        ratio = found[f"fall_{polarity}_ns"] / found[f"estimate_{polarity}_ns"]
+        assert 0.5 < ratio < 2.0, (polarity, ratio)
 
 
 @pytest.mark.parametrize("old, new, message", [
