@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from severn.checks import margins
+
 TEMPLATE = Path(__file__).resolve().with_suffix(".sp")
 
 # column
@@ -49,106 +51,30 @@ class BenchError(Exception):
 
 # --------------------------------- netlist ----------------------------------
 
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped."""
-    joined = []
-    for raw in text.splitlines():
-        line = re.split(r"\s[$;]", raw)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise BenchError(f"continuation with nothing to continue: {raw!r}")
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
-def subcircuits(text):
-    """Ports and body lines of every subcircuit, by lowercase name."""
-    found = {}
-    current = None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise BenchError(f"subcircuit {current} has no .ends before {line!r}")
-            if len(words) < 2:
-                raise BenchError(f"subcircuit without a name: {line!r}")
-            current = words[1].lower()
-            ports = [w.lower() for w in words[2:] if "=" not in w and w.lower() != "params:"]
-            found[current] = {"ports": ports, "lines": []}
-        elif keyword == ".ends":
-            if current is None:
-                raise BenchError(f".ends outside a subcircuit: {line!r}")
-            current = None
-        elif current is not None:
-            found[current]["lines"].append(line)
-    if current is not None:
-        raise BenchError(f"subcircuit {current} has no .ends")
-    return found
-
-
-def transistors(lines):
-    """(drain, gate, source, bulk, polarity) of every MOS device in a body."""
-    found = []
-    for line in lines:
-        bare = re.sub(r"'[^']*'|\{[^}]*\}", "''", line)
-        words = [w.lower() for w in bare.split() if "=" not in w]
-        if words[0][0] not in "xm":
-            continue
-        model = words[-1]
-        polarity = "n" if re.search(r"nfet|nmos", model) else "p" if re.search(r"pfet|pmos", model) else None
-        if polarity is None:
-            continue
-        nets = words[1:-1]
-        if len(nets) != 4:
-            raise BenchError(f"a transistor needs 4 nets, not {len(nets)}: {line!r}")
-        found.append((*nets, polarity))
-    return found
+def cell(text, name, ports):
+    """Port list and body of one subcircuit, its ports checked by name and order."""
+    try:
+        found, body = margins.subcircuit(text, name)
+    except margins.NotABitcell as failure:
+        raise BenchError(str(failure)) from None
+    if [p.upper() for p in found] != list(ports):
+        raise BenchError(f"{name} has ports {' '.join(found)}, not {' '.join(ports)}")
+    return found, body
 
 
 def storage_nets(text):
     """The bitcell's storage nets, the one on BL's side first."""
-    cells = subcircuits(text)
-    if BITCELL not in cells:
-        raise BenchError(f"no subcircuit {BITCELL} in the netlist")
-    ports = cells[BITCELL]["ports"]
-    if len(ports) != len(BITCELL_PORTS):
-        raise BenchError(f"{BITCELL} has {len(ports)} ports, not {len(BITCELL_PORTS)}")
-    bitline, complement, wordline = ports[:3]
-    devices = transistors(cells[BITCELL]["lines"])
-
-    # access devices
-    nodes = []
-    for line in (bitline, complement):
-        inner = {s if d == line else d for d, g, s, _, _ in devices if g == wordline and line in (d, s)}
-        if len(inner) != 1:
-            raise BenchError(f"{BITCELL}: {len(inner)} nets reach {line} through a device gated by "
-                             f"{wordline}, not 1 ({', '.join(sorted(inner)) or 'none'})")
-        nodes.append(inner.pop())
-    q, qb = nodes
-    if q == qb or q in ports or qb in ports:
-        raise BenchError(f"{BITCELL}: access devices end on {q} and {qb}, not on two inner nets")
-
-    # cross-coupled inverters
-    for node, other in ((q, qb), (qb, q)):
-        for polarity in "np":
-            if not any(g == node and other in (d, s) and kind == polarity for d, g, s, _, kind in devices):
-                raise BenchError(f"{BITCELL}: {node} gates no {polarity}fet on {other}, "
-                                 "so it is not a storage net")
-    return q, qb
+    ports, body = cell(text, BITCELL, BITCELL_PORTS)
+    try:
+        storage = margins.storage_nets(ports, body)
+    except margins.NotABitcell as failure:
+        raise BenchError(f"{BITCELL}: {failure}") from None
+    return storage["BL"].lower(), storage["BLB"].lower()
 
 
 def check_periphery(text):
-    cells = subcircuits(text)
     for name, ports in PERIPHERY.items():
-        if name not in cells:
-            raise BenchError(f"no subcircuit {name} in the netlist")
-        if len(cells[name]["ports"]) != len(ports):
-            raise BenchError(f"{name} has {len(cells[name]['ports'])} ports, not {len(ports)}")
+        cell(text, name, ports)
 
 
 # ---------------------------------- column ----------------------------------
@@ -448,29 +374,26 @@ def parameters(line):
 def bitline_capacitance(text):
     """Capacitance on BL in fF: the wiring capacitors of the netlist, and the
     junction and overlap of every device terminal on BL at zero bias."""
-    cells = subcircuits(text)
     total = 0.0
     for name, count in ((BITCELL, ROWS), ("precharge", 1), ("write_driver", 1)):
-        if name not in cells:
-            raise BenchError(f"no subcircuit {name} in the netlist")
-        bitline = cells[name]["ports"][0]
+        ports, body = cell(text, name, BITCELL_PORTS if name == BITCELL else PERIPHERY[name])
+        bitline = ports[0].lower()
         own = 0.0
-        for line in cells[name]["lines"]:
-            words = line.lower().split()
+        for card in margins.cards(body):
+            words = card.lower().split()
             if words[0][0] == "c" and len(words) >= 4 and words[1] != words[2] and bitline in words[1:3]:
                 own += number(words[3]) * 1e15
-        for device_line in cells[name]["lines"]:
-            device = transistors([device_line])
+            device = margins.devices([card])
             if not device:
                 continue
-            drain, _, source, _, polarity = device[0]
-            size = parameters(device_line)
+            drain, source, polarity = device[0].drain.lower(), device[0].source.lower(), device[0].polarity
+            size = parameters(card)
             k = COEFFICIENTS[polarity]
             for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
                 if terminal != bitline:
                     continue
                 if not {"w", area, perimeter} <= size.keys():
-                    raise BenchError(f"no w, {area} or {perimeter} on {device_line!r}")
+                    raise BenchError(f"no w, {area} or {perimeter} on {card!r}")
                 w = size["w"]
                 own += (size[area] * k["area"] + (size[perimeter] - w) * k["side"]
                         + w * (k["gate_edge"] + k["overlap"]))

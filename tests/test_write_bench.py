@@ -31,9 +31,12 @@ def test_storage_nets_are_found_from_the_devices():
     assert bench.storage_nets(COLUMN) == ("a_n330_80#", "a_330_80#")
 
 
-def test_storage_nets_follow_the_port_order_not_the_names():
+def test_ports_out_of_the_schematic_order_are_refused():
+    # the deck connects the column by position, so a cell whose ports are
+    # not in the schematic's order would join BL to the cell's BLB
     swapped = COLUMN.replace(".subckt bitcell BL BLB WL", ".subckt bitcell BLB BL WL")
-    assert bench.storage_nets(swapped) == ("a_330_80#", "a_n330_80#")
+    with pytest.raises(bench.BenchError, match="not BL BLB WL VDD VSS"):
+        bench.storage_nets(swapped)
 
 
 def test_hdl21_netlist_with_quoted_expressions():
