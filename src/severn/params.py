@@ -318,7 +318,7 @@ class Precharge:
     gated by PCHB, in one row of equal fingers."""
     w: float = 1.0                # um, one finger
     l: float = 0.15
-    fingers: int = 2              # per pull-up; the equaliser has one
+    fingers: int = 3              # per pull-up; the equaliser has one
     device: str = "pfet_01v8"
 
     def __post_init__(self):
