@@ -524,35 +524,19 @@ The ports are given below.
      - BL, BLB, WE, D, VDD, VSS
      - WE high pulls BLB low for D = 1 and BL low for D = 0
 
-The precharge is one p row of 1.0/0.15 um fingers, two for each pull-up and
-one for the equaliser. Each finger is a device of its own in the schematic,
-because ngspice bins an nf = 2 device on its total width unless wnflag is set,
-which gave it a third less current than the two fingers that Magic extracts.
-The write driver holds two 2.0/0.15 um n devices in series from each bitline
-to VSS, WE's next to the bitline, and a 0.42/0.84 um inverter that makes DB.
-D must settle 0.5 ns before WE and the word line rise at ss -40 C, because the
-inverter's pull-up is slow there.
-
-The table below gives the extracted netlists in a column of one bitcell with
-10 fF on each bitline. The restore error is VDD less BL 1 ns after PCHB falls
-from BL at 0 V. The write time runs from the word line at 50 % to the crossing
-of Q and QB, with WE rising with the word line and D settled.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - restore error (mV)
-     - write time (ps)
-   * - ss, -40 C
-     - 1.3
-     - 302
-   * - tt, 27 C
-     - 0.0
-     - 207
-   * - ff, 125 C
-     - 0.0
-     - 163
+The precharge is one p row of 1.0/0.15 um fingers, three for each pull-up and
+one for the equaliser. Two fingers a pull-up left the extracted bitline 13.6 mV
+below VDD after a 1 ns restore at ss_cold, against the 10 mV of the
+bitline_restore row (the write bench datasheet, section 5). Each finger is a
+device of its own in the schematic, because ngspice bins an nf = 2 device on
+its total width unless wnflag is set, which gave it a third less current than
+the two fingers that Magic extracts. The write driver holds two 2.0/0.15 um n
+devices in series from each bitline to VSS, WE's next to the bitline, and a
+0.42/0.84 um inverter that makes DB. D must settle 0.3 ns before WE rises at
+ss -40 C, because the inverter's pull-up is slow there (the write bench
+datasheet, section 7). The write time and restore of the column are in the
+write bench datasheet. The footprints and the wiring capacitance below are the
+figures of a ``signoff run`` of the drawn cells at commit 3c49912.
 
 .. list-table::
    :header-rows: 1
@@ -562,10 +546,10 @@ of Q and QB, with WE rising with the word line and D settled.
      - wiring (fF)
    * - precharge
      - 5.0 x 2.795
-     - 4.81
+     - 5.37
    * - write_driver
      - 5.0 x 6.825
-     - 8.31
+     - 8.42
 
 .. figure:: pictures/precharge.png
    :width: 60%

@@ -98,8 +98,7 @@ figure printed without its prefix, so the bench lists it in ``as_printed``.
 
 The figures below were printed by
 ``signoff sim signoff/sram16.toml write --corner CORNER`` on the extracted
-netlists at commit 96e3410, and the same values by
-``signoff run signoff/sram16.toml --only spec -v``.
+netlists at commit 3c49912.
 
 .. list-table::
    :header-rows: 1
@@ -110,27 +109,28 @@ netlists at commit 96e3410, and the same values by
      - restore (mV)
      - rows
    * - tt
-     - 0.297
-     - 0.297
-     - 0.05
+     - 0.302
+     - 0.302
+     - 0.0005
      - both met
    * - ss_cold
-     - 0.348
-     - 0.348
-     - 14.0
-     - restore missed
+     - 0.356
+     - 0.357
+     - 0.48
+     - both met
    * - ff_hot
-     - 0.261
-     - 0.262
-     - 0.002
+     - 0.264
+     - 0.265
+     - 0.0014
      - both met
 
-At ss_cold the restore misses its row. BL, which the driver took to 0 V,
-comes within 10 mV of VDD 1.04 ns after PCHB falls through 50 %, against the
-1 ns of the row, in a copy of that run's deck with PCHB held low until 4 ns.
-On the schematic the same corner restored to 0.02 mV. The hand count of
-section 6 gives 12.2 fF for the schematic's bitline and 25.9 fF for the
-extracted one.
+The first precharge had two 1.0/0.15 um fingers for each pull-up. It missed
+the restore row at ss_cold by 3.6 mV, 13.6 mV below VDD after 1 ns, in the
+same run at commit 1390f18. The extracted bitline carries about 26 fF, twice
+the schematic's 12.2 fF by the hand count of section 6, and on the schematic
+the same corner had restored to 0.02 mV. With three fingers a pull-up the
+restore error at ss_cold is 0.48 mV. The precharge keeps its 2.795 um height,
+and the write time at ss_cold grows from 0.353 to 0.357 ns.
 
 6. Hand estimate
 ================
@@ -141,8 +141,8 @@ the wiring capacitors on BL in 16 bitcells, the precharge and the write
 driver, plus the junction and gate overlap of every device terminal on BL at
 zero bias, with the coefficients of the kit's tt models. I is the harmonic
 mean of the driver's current in a DC sweep of the bitline from VDD down to
-VDD / 2, with WE high. Both come from ``python3 benches/write.py estimate`` run
-in the tt folder of the run in section 5.
+VDD / 2, with WE high. Both come from ``PYTHONPATH=src .venv/bin/python benches/write.py estimate``
+run in the tt folder of the run in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -150,25 +150,63 @@ in the tt folder of the run in section 5.
    * - figure
      - tt
    * - bitline capacitance, hand count
-     - 25.9 fF
+     - 26.1 fF
    * - driver current, each polarity
      - 167 uA
    * - estimate
-     - 0.093 ns
+     - 0.094 ns
    * - simulated bitline fall to VDD / 2
-     - 0.108 ns (zero), 0.109 ns (one)
+     - 0.111 ns (zero), 0.113 ns (one)
    * - simulated write time
-     - 0.297 ns
+     - 0.302 ns
 
 The estimate is within 16 % of the simulated bitline fall. The write time is
 3.2 times the estimate, because after the bitline has fallen the cell still
 has to flip: the access device discharges the high node against the pull-up,
 while the other bitline floats and, pulled down by the cell's low node, holds
-that node low (Q and QB crossed at about 0.27 V on the schematic at tt). A larger driver will therefore shorten only the bitline part. The test
+that node low (Q and QB crossed at about 0.27 V on the schematic at tt). A
+larger driver will therefore shorten only the bitline part. The test
 ``test_column_writes_both_polarities_and_meets_the_hand_estimate`` keeps the
 estimate within a factor of 2 of the simulated fall, on the schematic at tt.
 
-7. Run time
+7. Data setup
+=============
+
+The write driver makes DB from D with a 0.84/0.15 um pull-up, which lifts the
+gate of a 2.0 um series device, so a falling D reaches the BL side late. The
+bench moves D 0.7 ns before WE. In copies of the ss_cold deck of section 5,
+with only D's edge moved, the write times were these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - D's edge before WE rises
+     - write 0, D falling (ns)
+     - write 1, D rising (ns)
+   * - 0.7 ns
+     - 0.357
+     - 0.357
+   * - 0.3 ns
+     - 0.437
+     - not run
+   * - 0.2 ns
+     - 0.537
+     - not run
+   * - 0 ns
+     - 0.768
+     - 0.374
+   * - 50 ps after
+     - not run
+     - cell left at 1.079 V, run stopped
+
+So D must settle at least 0.3 ns before WE rises at ss -40 C. In a probe of
+the same deck DB rose through VDD / 2 about 0.23 ns after D's edge began. A pull-up of 1.68 um shortened the
+late-data write (D falling 0.2 ns before WE: 0.393 ns) but took the driver
+from 6.825 to 7.665 um high, and it still missed with D falling together with
+WE (0.596 ns), so the driver keeps 0.84 um. The data latch that drives D must
+meet this setup, and its pending row says so.
+
+8. Run time
 ===========
 
 One corner of ``signoff sim signoff/sram16.toml write`` took 3.6 to 3.9 s of

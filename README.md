@@ -19,7 +19,9 @@ Two commands are used:
 `build/spice/CELL.spice` and `build/gds/CELL.gds` for every cell, and signs
 them off. `.ci/run` runs `make test` on a clean checkout and prints the open
 items. `make pictures` renders every signed-off cell to `doc/pictures/` with
-KLayout, for the primitive catalogue.
+KLayout, for the primitive catalogue. `make crossings` runs the bitcell
+margins bench at the corner crossings that CI does not reach and writes
+`doc/crossings.rst`; it is not part of CI.
 
 ## 2. Tools
 
@@ -43,10 +45,11 @@ items, `signoff/pending`, which CI prints at the end of every run.
 | `src/severn/tech.py` | layers from the kit's KLayout layer map, rule values with their names, device limits |
 | `src/severn/params.py` | device sizes of every signed-off cell |
 | `src/severn/plan.py` | nets of every gate and strip, read by both views |
-| `src/severn/layout/` | finger-row drawer (`mos.py`), guard ring, matched pair, cross-coupled pair, current mirror, dummy rows |
+| `src/severn/layout/` | finger-row drawer (`mos.py`), guard ring, matched pair, cross-coupled pair, current mirror, dummy rows, and the column cells: bitcell and its arrays, precharge, write driver |
 | `src/severn/schematic/` | Hdl21 generators |
-| `src/severn/checks/` | own checks on what signoff does not judge, such as capacitance balance |
+| `src/severn/checks/` | own checks and measurements: capacitance balance, the butterfly's noise margins, the bitcell's storage nets and write trip |
+| `benches/` | command benches that signoff runs at every corner on the extracted netlists: bitcell margins and the column write, each a Python generator beside its plain ngspice deck |
 | `src/severn/views/` | pictures of the built cells for the documents (`make pictures`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere |
-| `doc/` | design review, primitive catalogue and its pictures |
+| `doc/` | design review, primitive catalogue, the bitcell and write bench datasheets, the crossings, and their pictures |
