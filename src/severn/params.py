@@ -361,6 +361,149 @@ class WriteDriver:
         return ("BL", "BLB", "WE", "D", "VDD", "VSS")
 
 
+# ---------------------------------- decoder ---------------------------------
+
+ROW_BITS = 4                      # A[3:0] picks one of 16 rows
+SIDE_BIT = 4                      # A[4] picks the side: 0 left, 1 right
+ROWS = 2 ** ROW_BITS
+
+
+def check_sizes(cell, names, device, l):
+    for name in names:
+        check_device(device, getattr(cell, name), l)
+
+
+def literal(row, bit):
+    """The address line that pulls row's NOR node down for bit: A when the
+    row's bit is 0, its complement AB when it is 1, so that the row's NOR
+    node stays high only for its own address."""
+    return f"AB{bit}" if (row >> bit) & 1 else f"A{bit}"
+
+
+class Logic:
+    """n devices at n_l and p devices at p_l. At 1.2 V a pfet_01v8 gives
+    18 uA/um at ss and -40 C against 37 uA/um for a pfet_01v8_lvt at its
+    0.35 um minimum length, so the decoder's pull-ups are lvt."""
+
+    def check(self, n_names, p_names):
+        check_sizes(self, n_names, self.n_device, self.n_l)
+        check_sizes(self, p_names, self.p_device, self.p_l)
+        check_polarity(self.n_device, "n", "pull-down device")
+        check_polarity(self.p_device, "p", "pull-up device")
+
+
+@dataclass(frozen=True)
+class RowDecoder(Logic):
+    """One row of the clocked NOR local row decoder, at the bitcell's row
+    height. The NOR node is precharged by a pfet on PCH, pulled down by four
+    address devices (gates X0 to X3) through a foot on CLKF, and held high by
+    a weak keeper on its complement NORB. Each local word line has a pfet
+    from its side's enable WLEN_L or WLEN_R, gated by NORB, so the enable line
+    drives the one selected word line; an nfet on NORB holds an unselected
+    line low and an nfet on WLENB_L or WLENB_R pulls the selected line the
+    last threshold down when its enable falls."""
+    precharge_w: float = 0.84     # um
+    keeper_w: float = 0.42        # a pfet_01v8, kept weak by its length
+    keeper_l: float = 1.0
+    address_w: float = 1.0
+    foot_w: float = 2.0
+    inverter_n_w: float = 0.84    # NOR node to NORB
+    inverter_p_w: float = 1.68
+    driver_p_w: float = 3.0       # enable line to word line, gated by NORB
+    driver_n_w: float = 1.0       # word line to VSS, gated by NORB
+    release_n_w: float = 0.42     # word line to VSS, gated by WLENB
+    n_l: float = 0.15
+    p_l: float = 0.35
+    n_device: str = "nfet_01v8"
+    p_device: str = "pfet_01v8_lvt"
+    keeper_device: str = "pfet_01v8"
+
+    def __post_init__(self):
+        self.check(("address_w", "foot_w", "inverter_n_w", "driver_n_w", "release_n_w"),
+                   ("precharge_w", "inverter_p_w", "driver_p_w"))
+        check_device(self.keeper_device, self.keeper_w, self.keeper_l)
+        check_polarity(self.keeper_device, "p", "keeper")
+        if self.keeper_w / self.keeper_l >= self.address_w / self.n_l / 4:
+            raise ValueError(f"keeper {self.keeper_w}/{self.keeper_l} um is not weak against one "
+                             f"{self.address_w}/{self.n_l} um address device")
+
+    @property
+    def ports(self):
+        return tuple(f"X{bit}" for bit in range(ROW_BITS)) + (
+            "CLKF", "PCH", "WLEN_L", "WLENB_L", "WLEN_R", "WLENB_R", "LWL_L", "LWL_R", "VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class AddressLatch(Logic):
+    """One address bit, transparent while CK is low and holding while it is
+    high, with buffered true and complement outputs for 16 rows of NOR
+    inputs. CK is PCH, which is high while CLK or CLKD is high."""
+    input_n_w: float = 0.42       # CK inverter, clocked inverters and MB
+    input_p_w: float = 0.84
+    output_n_w: float = 0.84      # output inverters Q and QB
+    output_p_w: float = 1.68
+    n_l: float = 0.15
+    p_l: float = 0.35
+    n_device: str = "nfet_01v8"
+    p_device: str = "pfet_01v8_lvt"
+
+    def __post_init__(self):
+        self.check(("input_n_w", "output_n_w"), ("input_p_w", "output_p_w"))
+
+    @property
+    def ports(self):
+        return ("D", "CK", "Q", "QB", "VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class DecoderTiming(Logic):
+    """Buffers CLK to the feet (CLKF), delays it through an inverter chain
+    (CLKD) and makes WLEN = CLK AND CLKD, PCH = CLK OR CLKD, and for each
+    side WLENB = NAND(WLEN, SEL) and its buffered complement WLEN, which
+    drives the selected word line."""
+    delay_stages: int = 4         # inverters in the chain, an even number
+    delay_n_w: float = 0.42
+    delay_p_w: float = 0.84
+    gate_n_w: float = 0.84        # NAND, NOR and inverters of the logic
+    gate_p_w: float = 1.68
+    side_n_w: float = 1.0         # side NANDs, which drive WLENB and the WLEN buffer
+    side_p_w: float = 2.0
+    buffer_n_w: float = 2.0       # drivers of CLKF, PCH, WLEN_L and WLEN_R
+    buffer_p_w: float = 6.0
+    n_l: float = 0.15
+    p_l: float = 0.35
+    n_device: str = "nfet_01v8"
+    p_device: str = "pfet_01v8_lvt"
+
+    def __post_init__(self):
+        if (not isinstance(self.delay_stages, int) or isinstance(self.delay_stages, bool)
+                or self.delay_stages < 2 or self.delay_stages % 2):
+            raise ValueError(f"delay_stages = {self.delay_stages!r}: CLKD needs an even number "
+                             "of inverters, at least 2, to follow CLK")
+        self.check(("delay_n_w", "gate_n_w", "side_n_w", "buffer_n_w"),
+                   ("delay_p_w", "gate_p_w", "side_p_w", "buffer_p_w"))
+
+    @property
+    def ports(self):
+        return ("CLK", "SEL_L", "SEL_R", "CLKF", "PCH", "WLEN_L", "WLENB_L", "WLEN_R", "WLENB_R",
+                "VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class DecoderColumn:
+    """16 row decoders at the bitcell's row pitch, the timing cell and five
+    address latches, as one cell for the tile."""
+    row: RowDecoder = RowDecoder()
+    timing: DecoderTiming = DecoderTiming()
+    latch: AddressLatch = AddressLatch()
+
+    @property
+    def ports(self):
+        return (tuple(f"A{bit}" for bit in range(ROW_BITS + 1)) + ("CLK",)
+                + tuple(f"LWL_L{row}" for row in range(ROWS))
+                + tuple(f"LWL_R{row}" for row in range(ROWS)) + ("VDD", "VSS"))
+
+
 # -------------------------------- generators --------------------------------
 
 # module of severn.layout and severn.schematic that draws each kind of cell
@@ -374,6 +517,10 @@ MODULES = {
     BitcellArray:     "bitcell_array",
     Precharge:        "precharge",
     WriteDriver:      "write_driver",
+    RowDecoder:       "row_decoder",
+    AddressLatch:     "address_latch",
+    DecoderTiming:    "decoder_timing",
+    DecoderColumn:    "decoder_column",
 }
 
 
@@ -404,4 +551,8 @@ CELLS = {
     "bitcell_array_4x2": BitcellArray(Bitcell(), rows=4, columns=2),
     "precharge":         Precharge(),
     "write_driver":      WriteDriver(),
+    "row_decoder":       RowDecoder(),
+    "address_latch":     AddressLatch(),
+    "decoder_timing":    DecoderTiming(),
+    "decoder_column":    DecoderColumn(),
 }

@@ -105,3 +105,96 @@ def cross_rows(pair: params.CrossCoupledPair):
 
 def renamed(nets):
     return tuple(CROSS_NETS.get(n, n) for n in nets)
+
+
+# ------------------------------- logic gates --------------------------------
+
+GATE_KINDS = {
+    # kind: input names, in the order of Gate.inputs
+    "inv":          ("A",),
+    "nand2":        ("A", "B"),       # A's nfet on the output, B's on VSS
+    "nor2":         ("A", "B"),       # A's pfet on VDD, B's on the output
+    "clocked_inv":  ("A", "EN", "ENB"),  # drives the output only while EN is high and ENB low
+}
+
+
+@dataclass(frozen=True)
+class Gate:
+    """One static gate of a logic cell; n_w and p_w are each device's width
+    in um, so a NAND2 has two n devices of n_w in series."""
+    name: str
+    kind: str
+    inputs: tuple
+    output: str
+    n_w: float
+    p_w: float
+
+    def __post_init__(self):
+        if self.kind not in GATE_KINDS:
+            raise ValueError(f"gate {self.name}: unknown kind {self.kind!r}")
+        if len(self.inputs) != len(GATE_KINDS[self.kind]):
+            raise ValueError(f"gate {self.name}: a {self.kind} takes {len(GATE_KINDS[self.kind])} inputs")
+
+    def devices(self):
+        """(name, polarity, drain, gate, source, width) of each device, the
+        series inner node named after the gate."""
+        out, w_n, w_p = self.output, self.n_w, self.p_w
+        inner = f"{self.name}_X"
+        if self.kind == "inv":
+            (a,) = self.inputs
+            return [(f"{self.name}N", "n", out, a, "VSS", w_n), (f"{self.name}P", "p", out, a, "VDD", w_p)]
+        if self.kind == "nand2":
+            a, b = self.inputs
+            return [(f"{self.name}NA", "n", out, a, inner, w_n), (f"{self.name}NB", "n", inner, b, "VSS", w_n),
+                    (f"{self.name}PA", "p", out, a, "VDD", w_p), (f"{self.name}PB", "p", out, b, "VDD", w_p)]
+        if self.kind == "nor2":
+            a, b = self.inputs
+            return [(f"{self.name}NA", "n", out, a, "VSS", w_n), (f"{self.name}NB", "n", out, b, "VSS", w_n),
+                    (f"{self.name}PA", "p", inner, a, "VDD", w_p), (f"{self.name}PB", "p", out, b, inner, w_p)]
+        a, en, enb = self.inputs
+        inner_n, inner_p = f"{self.name}_XN", f"{self.name}_XP"
+        return [(f"{self.name}ND", "n", inner_n, a, "VSS", w_n), (f"{self.name}NC", "n", out, en, inner_n, w_n),
+                (f"{self.name}PD", "p", inner_p, a, "VDD", w_p), (f"{self.name}PC", "p", out, enb, inner_p, w_p)]
+
+
+def latch_gates(cell: params.AddressLatch):
+    """Transparent while CK is low: the input clocked inverter drives M = not D
+    while CK is low, the feedback one holds M while CK is high."""
+    small = (cell.input_n_w, cell.input_p_w)
+    large = (cell.output_n_w, cell.output_p_w)
+    return [
+        Gate("CKI", "inv", ("CK",), "CKB", *small),
+        Gate("IN", "clocked_inv", ("D", "CKB", "CK"), "M", *small),
+        Gate("MBI", "inv", ("M",), "MB", *small),
+        Gate("FB", "clocked_inv", ("MB", "CK", "CKB"), "M", *small),
+        Gate("QI", "inv", ("M",), "Q", *large),
+        Gate("QBI", "inv", ("MB",), "QB", *large),
+    ]
+
+
+def timing_gates(cell: params.DecoderTiming):
+    """CLKF, CLKD, WLEN, PCH and the side enables, input to output."""
+    gate = (cell.gate_n_w, cell.gate_p_w)
+    buffer = (cell.buffer_n_w, cell.buffer_p_w)
+    delay = (cell.delay_n_w, cell.delay_p_w)
+    side = (cell.side_n_w, cell.side_p_w)
+    gates = [
+        Gate("I0", "inv", ("CLK",), "CLKB", *gate),
+        Gate("I1", "inv", ("CLKB",), "CLKF", *buffer),
+        Gate("I2", "inv", ("CLKB",), "CLKI", *gate),
+    ]
+    previous = "CLK"
+    for stage in range(cell.delay_stages):
+        out = "CLKD" if stage == cell.delay_stages - 1 else f"D{stage}"
+        gates.append(Gate(f"D{stage}", "inv", (previous,), out, *delay))
+        previous = out
+    gates += [
+        Gate("NW", "nand2", ("CLKI", "CLKD"), "WLENB", *gate),
+        Gate("IW", "inv", ("WLENB",), "WLEN", *gate),
+        Gate("NP", "nor2", ("CLKI", "CLKD"), "PCHB", *gate),
+        Gate("IP", "inv", ("PCHB",), "PCH", *buffer),
+    ]
+    for s in ("L", "R"):
+        gates += [Gate(f"NE{s}", "nand2", ("WLEN", f"SEL_{s}"), f"WLENB_{s}", *side),
+                  Gate(f"IE{s}", "inv", (f"WLENB_{s}",), f"WLEN_{s}", *buffer)]
+    return gates
