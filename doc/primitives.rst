@@ -560,3 +560,125 @@ figures of a ``signoff run`` of the drawn cells at commit 3c49912.
    :width: 60%
 
    write_driver
+
+11. Logic cells
+===============
+
+The address latch and the decoder timing cell are drawn by one generator,
+``severn.layout.logic``, from the gate lists of ``severn.plan``
+(``latch_gates`` and ``timing_gates``), which also give their netlists. A gate
+list may hold inverters, NAND2, NOR2 and clocked inverters of any size, so a
+change of stage count or widths needs no new layout code.
+
+Gates are placed left to right in the order of the list, in rows of the
+bitcell's 3.82 um pitch between the centres of a VSS rail below and a VDD rail
+above. Each rail is 0.48 um of met1 over a tap strip that ties its well. The n
+diffusions hang from one top edge and the p diffusions stand on one bottom
+edge, so every gate's poly runs from the n device to the p device through a
+single row of contacted heads between them. A device wider than 1.0 um (n) or
+1.25 um (p) is split into the fewest equal fingers on the 10 nm grid, and each
+finger is also a device of its own in the netlist, for the reason given for
+the precharge in section 10. The 6.0 um pull-ups of the timing cell's buffers
+are five fingers of 1.2 um.
+
+Strips lie on a 0.64 um pitch, so that a met2 riser and its via fit on every
+strip. The inputs of a gate are joined on met1 bars over their heads, and
+every strip of a routed net rises on met2 into a channel beside the row, where
+one horizontal met1 track for each net joins the risers at a 0.40 um track
+pitch. A series stack of several fingers repeats its inner node, which is then
+joined in the channel like any other net. A NAND2 or NOR2 keeps a free slot at
+each end for its input vias, and a clocked inverter draws its n and p halves
+side by side.
+
+A cell wider than 30 um is folded into two rows that face one channel, the
+upper row mirrored so that its p devices are next to the channel. Where a
+riser of the lower row meets one of the upper row, the lower net's track is
+placed below the upper net's. The rails of the two rows are joined by met2
+straps at the left end of the cell. Every signal port leaves on met2 up to the
+cell's top edge, so that the decoder column above can continue it, and a port
+of the lower row crosses the upper row in a column where it holds no met2. The
+rails are labelled on the lower row's met1. The decoder's cells stand beside
+the array, so ``tests/test_pitch.py`` does not hold them to the 5.0 um column
+pitch.
+
+The two cells are given below. Width and height are the bounding box, implants
+and wells included. The area and the extracted wiring are the figures of
+``signoff run signoff/sram16.toml --only drc,lvs,pex``, in which both cells,
+with every other listed cell, passed the KLayout and Magic DRC, LVS with pins
+and sizes, and extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - rows
+     - gates
+     - devices
+     - tracks
+     - width x height (um)
+     - area (um^2)
+     - wiring (fF)
+   * - address_latch
+     - 1
+     - 6
+     - 18
+     - 4
+     - 16.65 x 6.07
+     - 101.07
+     - 27.37
+   * - decoder_timing
+     - 2 (I0 to NP, then IP to IER)
+     - 15
+     - 69
+     - 7
+     - 24.97 x 11.60
+     - 289.65
+     - 87.56
+
+The ports are at the positions below, in um from the centre of the lower VSS
+rail at the first strip, so that each bounding box starts at (-0.325, -0.27).
+Signal ports are labelled on their met2 line 0.16 um below the top edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - port
+     - layer
+     - x (um)
+     - y (um)
+   * - address_latch
+     - CK, D, Q, QB
+     - met2
+     - 0.64, 3.52, 12.80, 14.72
+     - 5.64
+   * - address_latch
+     - VSS, VDD
+     - met1
+     - 8.00
+     - 0.00, 3.82
+   * - decoder_timing
+     - PCH, CLKF, CLK, WLENB_L, SEL_L, WLEN_L
+     - met2
+     - 1.28, 4.48, 5.12, 6.40, 8.32, 9.60
+     - 11.17
+   * - decoder_timing
+     - WLENB_R, SEL_R, WLEN_R
+     - met2
+     - 14.72, 16.64, 17.92
+     - 11.17
+   * - decoder_timing
+     - VSS, VDD
+     - met1
+     - 12.16
+     - 0.00, 3.82
+
+.. figure:: pictures/address_latch.png
+   :width: 80%
+
+   address_latch
+
+.. figure:: pictures/decoder_timing.png
+   :width: 100%
+
+   decoder_timing

@@ -118,6 +118,27 @@ GATE_KINDS = {
 }
 
 
+# Widest finger of each polarity in a logic row, nm; together they fill a row
+# of the bitcell's 3.82 um pitch. A wider device is split into equal fingers,
+# each a device of its own in both views, because ngspice bins an nf > 1
+# device on its total width.
+FINGER_MAX = {"n": 1000, "p": 1250}
+FINGER_MIN = 420
+
+
+def split(width_um, limit, what):
+    """Count and width in nm of the fewest equal fingers, each a multiple of
+    10 nm and no wider than limit, that make up width_um."""
+    total = params.to_nm(width_um, what)
+    count = max(1, -(-total // limit))
+    while total // count >= FINGER_MIN:
+        if total % (10 * count) == 0:
+            return count, total // count
+        count += 1
+    raise ValueError(f"{what} = {width_um} um does not split into equal fingers of "
+                     f"{FINGER_MIN / 1000} to {limit / 1000} um on the 10 nm grid")
+
+
 @dataclass(frozen=True)
 class Gate:
     """One static gate of a logic cell; n_w and p_w are each device's width
@@ -134,8 +155,15 @@ class Gate:
             raise ValueError(f"gate {self.name}: unknown kind {self.kind!r}")
         if len(self.inputs) != len(GATE_KINDS[self.kind]):
             raise ValueError(f"gate {self.name}: a {self.kind} takes {len(GATE_KINDS[self.kind])} inputs")
+        for polarity in ("n", "p"):
+            self.fingers(polarity)
 
-    def devices(self):
+    def fingers(self, polarity):
+        """Count and width in nm of the fingers of each device of a polarity."""
+        width = self.n_w if polarity == "n" else self.p_w
+        return split(width, FINGER_MAX[polarity], f"gate {self.name}: {polarity}_w")
+
+    def stacks(self):
         """(name, polarity, drain, gate, source, width) of each device, the
         series inner node named after the gate."""
         out, w_n, w_p = self.output, self.n_w, self.p_w
@@ -155,6 +183,16 @@ class Gate:
         inner_n, inner_p = f"{self.name}_XN", f"{self.name}_XP"
         return [(f"{self.name}ND", "n", inner_n, a, "VSS", w_n), (f"{self.name}NC", "n", out, en, inner_n, w_n),
                 (f"{self.name}PD", "p", inner_p, a, "VDD", w_p), (f"{self.name}PC", "p", out, enb, inner_p, w_p)]
+
+    def devices(self):
+        """The devices of stacks() finger by finger, on the same nets. A
+        device of several fingers numbers them from 1."""
+        found = []
+        for name, polarity, drain, gate, source, _ in self.stacks():
+            count, width = self.fingers(polarity)
+            names = [name] if count == 1 else [f"{name}{k}" for k in range(1, count + 1)]
+            found += [(each, polarity, drain, gate, source, width / 1000) for each in names]
+        return found
 
 
 def latch_gates(cell: params.AddressLatch):

@@ -9,8 +9,8 @@ from severn.schematic.devices import mos
 
 
 def generate(name, cell, gates):
-    """A module with cell's ports and one kit device for each device of the
-    gates; n devices at cell.n_l, p devices at cell.p_l."""
+    """A module with cell's ports and one kit device for each finger of the
+    gates' devices; n devices at cell.n_l, p devices at cell.p_l."""
     module = h.Module(name=name)
     for port in cell.ports:
         module.add(h.Port(name=port))

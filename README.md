@@ -45,7 +45,7 @@ items, `signoff/pending`, which CI prints at the end of every run.
 | `src/severn/tech.py` | layers from the kit's KLayout layer map, rule values with their names, device limits |
 | `src/severn/params.py` | device sizes of every signed-off cell |
 | `src/severn/plan.py` | nets of every gate and strip, read by both views |
-| `src/severn/layout/` | finger-row drawer (`mos.py`), guard ring, matched pair, cross-coupled pair, current mirror, dummy rows, and the column cells: bitcell and its arrays, precharge, write driver |
+| `src/severn/layout/` | finger-row drawer (`mos.py`), guard ring, matched pair, cross-coupled pair, current mirror, dummy rows, the column cells (bitcell and its arrays, precharge, write driver), and the logic rows of the address latch and the decoder timing cell (`logic.py`) |
 | `src/severn/schematic/` | Hdl21 generators |
 | `src/severn/checks/` | own checks and measurements: capacitance balance, the butterfly's noise margins, the bitcell's storage nets and write trip |
 | `benches/` | command benches that signoff runs at every corner on the extracted netlists: bitcell margins and the column write, each a Python generator beside its plain ngspice deck |
