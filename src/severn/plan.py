@@ -113,6 +113,7 @@ GATE_KINDS = {
     # kind: input names, in the order of Gate.inputs
     "inv":          ("A",),
     "nand2":        ("A", "B"),       # A's nfet on the output, B's on VSS
+    "nand3":        ("A", "B", "C"),  # A's nfet on the output, C's on VSS
     "nor2":         ("A", "B"),       # A's pfet on VDD, B's on the output
     "clocked_inv":  ("A", "EN", "ENB"),  # drives the output only while EN is high and ENB low
 }
@@ -147,6 +148,13 @@ class Gate:
             a, b = self.inputs
             return [(f"{self.name}NA", "n", out, a, inner, w_n), (f"{self.name}NB", "n", inner, b, "VSS", w_n),
                     (f"{self.name}PA", "p", out, a, "VDD", w_p), (f"{self.name}PB", "p", out, b, "VDD", w_p)]
+        if self.kind == "nand3":
+            a, b, c = self.inputs
+            low = f"{self.name}_Y"
+            return [(f"{self.name}NA", "n", out, a, inner, w_n), (f"{self.name}NB", "n", inner, b, low, w_n),
+                    (f"{self.name}NC", "n", low, c, "VSS", w_n),
+                    (f"{self.name}PA", "p", out, a, "VDD", w_p), (f"{self.name}PB", "p", out, b, "VDD", w_p),
+                    (f"{self.name}PC", "p", out, c, "VDD", w_p)]
         if self.kind == "nor2":
             a, b = self.inputs
             return [(f"{self.name}NA", "n", out, a, "VSS", w_n), (f"{self.name}NB", "n", out, b, "VSS", w_n),
@@ -173,11 +181,17 @@ def latch_gates(cell: params.AddressLatch):
 
 
 def timing_gates(cell: params.DecoderTiming):
-    """CLKF, CLKD, WLEN, PCH and the side enables, input to output."""
+    """CLKF, CLKD, PCH and the side enables, input to output. Each side's
+    WLENB is NAND(CLKI, CLKD, SEL), so its WLEN rises once CLKD has risen
+    and falls two gates after CLK. PCH is NAND(CLKB, WLOFF_L, WLOFF_R), where
+    WLOFF is the complement of the enable line itself: PCH rises two gates
+    after CLK, with CLKF, and falls only once CLK is low and both enable
+    lines have fallen, so no NOR node precharges under a high enable."""
     gate = (cell.gate_n_w, cell.gate_p_w)
     buffer = (cell.buffer_n_w, cell.buffer_p_w)
     delay = (cell.delay_n_w, cell.delay_p_w)
     side = (cell.side_n_w, cell.side_p_w)
+    pch = (cell.pch_n_w, cell.pch_p_w)
     gates = [
         Gate("I0", "inv", ("CLK",), "CLKB", *gate),
         Gate("I1", "inv", ("CLKB",), "CLKF", *buffer),
@@ -188,13 +202,9 @@ def timing_gates(cell: params.DecoderTiming):
         out = "CLKD" if stage == cell.delay_stages - 1 else f"D{stage}"
         gates.append(Gate(f"D{stage}", "inv", (previous,), out, *delay))
         previous = out
-    gates += [
-        Gate("NW", "nand2", ("CLKI", "CLKD"), "WLENB", *gate),
-        Gate("IW", "inv", ("WLENB",), "WLEN", *gate),
-        Gate("NP", "nor2", ("CLKI", "CLKD"), "PCHB", *gate),
-        Gate("IP", "inv", ("PCHB",), "PCH", *buffer),
-    ]
     for s in ("L", "R"):
-        gates += [Gate(f"NE{s}", "nand2", ("WLEN", f"SEL_{s}"), f"WLENB_{s}", *side),
-                  Gate(f"IE{s}", "inv", (f"WLENB_{s}",), f"WLEN_{s}", *buffer)]
+        gates += [Gate(f"NE{s}", "nand3", ("CLKI", "CLKD", f"SEL_{s}"), f"WLENB_{s}", *side),
+                  Gate(f"IE{s}", "inv", (f"WLENB_{s}",), f"WLEN_{s}", *buffer),
+                  Gate(f"IO{s}", "inv", (f"WLEN_{s}",), f"WLOFF_{s}", *gate)]
+    gates.append(Gate("NP", "nand3", ("CLKB", "WLOFF_L", "WLOFF_R"), "PCH", *pch))
     return gates
