@@ -402,7 +402,7 @@ class RowDecoder(Logic):
     drives the one selected word line; an nfet on NORB holds an unselected
     line low and an nfet on WLENB_L or WLENB_R pulls the selected line the
     last threshold down when its enable falls."""
-    precharge_w: float = 1.26     # um
+    precharge_w: float = 1.68     # um
     keeper_w: float = 0.42        # a pfet_01v8, kept weak by its length
     keeper_l: float = 1.0
     address_w: float = 1.0
@@ -457,19 +457,22 @@ class AddressLatch(Logic):
 
 @dataclass(frozen=True)
 class DecoderTiming(Logic):
-    """Buffers CLK to the feet (CLKF), delays it through an inverter chain
-    (CLKD), and makes for each side WLENB = NAND(CLK, CLKD, SEL) and its
-    buffered complement WLEN, which drives the selected word line, and the
-    precharge clock PCH = CLK OR WLEN_L OR WLEN_R (severn.plan.timing_gates)."""
-    delay_stages: int = 2         # inverters in the chain, an even number
+    """Buffers CLK to the feet (CLKF), delays it through a chain (CLKD),
+    and makes for each side WLENB = NAND(CLK, CLKD AND SEL) and its buffered
+    complement WLEN, which drives the selected word line, and the precharge
+    clock PCH = CLK OR WLEN_L OR WLEN_R (severn.plan.timing_gates). SEL_L and
+    SEL_R are complements."""
+    delay_stages: int = 2         # stages of the chain, an even number: inverters, then a NOR2
     delay_n_w: float = 0.84
-    delay_p_w: float = 1.68
+    delay_p_w: float = 3.36
     gate_n_w: float = 1.26        # inverters of the logic
     gate_p_w: float = 2.52
-    side_n_w: float = 2.0         # side NAND3s, which drive WLENB and the WLEN buffer
+    side_n_w: float = 2.0         # side NAND2s, which drive WLENB and the WLEN buffer
     side_p_w: float = 4.0
-    pch_n_w: float = 3.0          # the NAND3 that drives PCH
-    pch_p_w: float = 3.0
+    pch_n_w: float = 4.0          # the NAND2 that drives PCH
+    pch_p_w: float = 4.0
+    off_n_w: float = 1.26         # the NOR2 that reads both enable lines
+    off_p_w: float = 6.0
     buffer_n_w: float = 2.0       # drivers of CLKF, PCH, WLEN_L and WLEN_R
     buffer_p_w: float = 6.0
     n_l: float = 0.15
@@ -481,9 +484,9 @@ class DecoderTiming(Logic):
         if (not isinstance(self.delay_stages, int) or isinstance(self.delay_stages, bool)
                 or self.delay_stages < 2 or self.delay_stages % 2):
             raise ValueError(f"delay_stages = {self.delay_stages!r}: CLKD needs an even number "
-                             "of inverters, at least 2, to follow CLK")
-        self.check(("delay_n_w", "gate_n_w", "side_n_w", "pch_n_w", "buffer_n_w"),
-                   ("delay_p_w", "gate_p_w", "side_p_w", "pch_p_w", "buffer_p_w"))
+                             "of stages, at least 2, to follow CLK")
+        self.check(("delay_n_w", "gate_n_w", "side_n_w", "pch_n_w", "off_n_w", "buffer_n_w"),
+                   ("delay_p_w", "gate_p_w", "side_p_w", "pch_p_w", "off_p_w", "buffer_p_w"))
 
     @property
     def ports(self):

@@ -113,7 +113,6 @@ GATE_KINDS = {
     # kind: input names, in the order of Gate.inputs
     "inv":          ("A",),
     "nand2":        ("A", "B"),       # A's nfet on the output, B's on VSS
-    "nand3":        ("A", "B", "C"),  # A's nfet on the output, C's on VSS
     "nor2":         ("A", "B"),       # A's pfet on VDD, B's on the output
     "clocked_inv":  ("A", "EN", "ENB"),  # drives the output only while EN is high and ENB low
 }
@@ -176,13 +175,6 @@ class Gate:
             a, b = self.inputs
             return [(f"{self.name}NA", "n", out, a, inner, w_n), (f"{self.name}NB", "n", inner, b, "VSS", w_n),
                     (f"{self.name}PA", "p", out, a, "VDD", w_p), (f"{self.name}PB", "p", out, b, "VDD", w_p)]
-        if self.kind == "nand3":
-            a, b, c = self.inputs
-            low = f"{self.name}_Y"
-            return [(f"{self.name}NA", "n", out, a, inner, w_n), (f"{self.name}NB", "n", inner, b, low, w_n),
-                    (f"{self.name}NC", "n", low, c, "VSS", w_n),
-                    (f"{self.name}PA", "p", out, a, "VDD", w_p), (f"{self.name}PB", "p", out, b, "VDD", w_p),
-                    (f"{self.name}PC", "p", out, c, "VDD", w_p)]
         if self.kind == "nor2":
             a, b = self.inputs
             return [(f"{self.name}NA", "n", out, a, "VSS", w_n), (f"{self.name}NB", "n", out, b, "VSS", w_n),
@@ -219,30 +211,34 @@ def latch_gates(cell: params.AddressLatch):
 
 
 def timing_gates(cell: params.DecoderTiming):
-    """CLKF, CLKD, PCH and the side enables, input to output. Each side's
-    WLENB is NAND(CLKI, CLKD, SEL), so its WLEN rises once CLKD has risen
-    and falls two gates after CLK. PCH is NAND(CLKB, WLOFF_L, WLOFF_R), where
-    WLOFF is the complement of the enable line itself: PCH rises two gates
-    after CLK, with CLKF, and falls only once CLK is low and both enable
-    lines have fallen, so no NOR node precharges under a high enable."""
+    """CLKF, CLKD, PCH and the side enables, input to output. The chain's
+    last stage is a NOR2 for each side, CLKD_s = NOR(D, SEL of the other
+    side) = CLKD AND SEL_s, and WLENB_s = NAND(CLKI, CLKD_s), so WLEN_s rises
+    once the chain has passed CLK and falls two gates after CLK. PCH =
+    NAND(CLKB, WLOFF) with WLOFF = NOR(WLEN_L, WLEN_R), read from the enable
+    lines themselves: PCH rises two gates after CLK, with CLKF, and falls
+    only once CLK is low and both enable lines have fallen, so no NOR node
+    precharges under a high enable."""
     gate = (cell.gate_n_w, cell.gate_p_w)
     buffer = (cell.buffer_n_w, cell.buffer_p_w)
     delay = (cell.delay_n_w, cell.delay_p_w)
     side = (cell.side_n_w, cell.side_p_w)
     pch = (cell.pch_n_w, cell.pch_p_w)
+    off = (cell.off_n_w, cell.off_p_w)
     gates = [
         Gate("I0", "inv", ("CLK",), "CLKB", *gate),
         Gate("I1", "inv", ("CLKB",), "CLKF", *buffer),
         Gate("I2", "inv", ("CLKB",), "CLKI", *gate),
     ]
     previous = "CLK"
-    for stage in range(cell.delay_stages):
-        out = "CLKD" if stage == cell.delay_stages - 1 else f"D{stage}"
+    for stage in range(cell.delay_stages - 1):
+        out = "CLKDB" if stage == cell.delay_stages - 2 else f"D{stage}"
         gates.append(Gate(f"D{stage}", "inv", (previous,), out, *delay))
         previous = out
-    for s in ("L", "R"):
-        gates += [Gate(f"NE{s}", "nand3", ("CLKI", "CLKD", f"SEL_{s}"), f"WLENB_{s}", *side),
-                  Gate(f"IE{s}", "inv", (f"WLENB_{s}",), f"WLEN_{s}", *buffer),
-                  Gate(f"IO{s}", "inv", (f"WLEN_{s}",), f"WLOFF_{s}", *gate)]
-    gates.append(Gate("NP", "nand3", ("CLKB", "WLOFF_L", "WLOFF_R"), "PCH", *pch))
+    for s, other in (("L", "R"), ("R", "L")):
+        gates += [Gate(f"ND{s}", "nor2", ("CLKDB", f"SEL_{other}"), f"CLKD_{s}", *delay),
+                  Gate(f"NE{s}", "nand2", ("CLKI", f"CLKD_{s}"), f"WLENB_{s}", *side),
+                  Gate(f"IE{s}", "inv", (f"WLENB_{s}",), f"WLEN_{s}", *buffer)]
+    gates += [Gate("NO", "nor2", ("WLEN_L", "WLEN_R"), "WLOFF", *off),
+              Gate("NP", "nand2", ("CLKB", "WLOFF"), "PCH", *pch)]
     return gates
