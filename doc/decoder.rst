@@ -1,0 +1,92 @@
+=======
+Decoder
+=======
+
+1. Design
+=========
+
+The decoder column drives the divided word line of the 16x16 tile, as in
+Design and Implementation of an SRAM Layout Generator (section 2.1): one
+local word line on each side of a clocked NOR local row decoder (section 3 of
+that paper). A[3:0] picks one of 16 rows and A[4] the side, 0 for the left.
+The column holds 16 ``row_decoder`` cells at the bitcell's row pitch, one
+``decoder_timing`` cell and five ``address_latch`` cells, and is signed off
+as the cell ``decoder_column``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - A0 to A3
+     - in
+     - row address
+   * - A4
+     - in
+     - side: 0 left, 1 right
+   * - CLK
+     - in
+     - a word line is high while CLK is high, after the NOR nodes have settled
+   * - LWL_L0 to LWL_L15, LWL_R0 to LWL_R15
+     - out
+     - local word lines, each for 8 bitcells
+   * - VDD, VSS
+     - supply
+     - 1.2 V
+
+Every row holds a NOR node with a precharge pfet on PCH, a weak keeper
+(pfet_01v8, 0.42/1.0 um) gated by the node's complement NORB, four address
+nfets and a foot on CLKF. The address nfet of bit k is gated by Ak when the
+row's bit k is 0 and by its complement when it is 1, so only the addressed
+row's node stays high while CLK is high. Each local word line is driven from
+its side's enable line WLEN_L or WLEN_R through a pfet gated by NORB. An nfet
+on NORB holds the word line of every unselected row low, and an nfet on the
+side's WLENB pulls the selected line down through the last threshold when
+its enable falls. Only the selected row's driver conducts from the enable
+line, so that line, not the row, supplies the word line's charge.
+
+The timing cell makes, from CLK:
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - logic
+     - purpose
+   * - CLKF
+     - buffered CLK
+     - foot of all 16 NOR nodes
+   * - CLKD_L, CLKD_R
+     - CLK delayed by two stages, AND the side's select
+     - holds the enable back until the unselected NOR nodes have fallen
+   * - WLEN_L, WLEN_R
+     - CLK AND CLKD_s, buffered
+     - drives the selected word line
+   * - PCH
+     - CLK OR WLEN_L OR WLEN_R
+     - precharges the NOR nodes and clocks the address latches
+
+On the rising edge the enables wait for the delayed clock, so every
+unselected NOR node has fallen before any word line can rise. On the falling
+edge the enables fall two gates after CLK, and PCH falls only once CLK is low
+and both enable lines have fallen. No NOR node is therefore precharged while
+an enable line is high, which is the failure of design review case C1. PCH is
+read from the enable lines themselves rather than from the delayed clock, as
+the plan has it, because in a schematic sweep with the plan's PCH = CLK OR
+CLKD the precharge began 0.3 ns before WLEN_L had fallen at tt.
+
+The address latches are transparent while PCH is low and hold while it is
+high. They therefore hold the address from the rising edge of CLK until the
+word line has fallen, and a new address can only reach the NOR inputs while
+the nodes are being precharged.
+
+2. Devices
+==========
+
+The n devices are nfet_01v8 at L = 0.15 um. The p devices are pfet_01v8_lvt
+at its 0.35 um minimum, because at 1.2 V a pfet_01v8 of 1 um gives 18 uA at
+ss and -40 C against 37 uA for the lvt device (|VGS| = 1.2 V, |VDS| = 0.6 V).
+The keeper is the one pfet_01v8, kept weak by its 1.0 um length. A device
+wider than its row allows is drawn as equal fingers, each a device of its own
+in both views.
