@@ -3,16 +3,14 @@
 # write.py    Deck and figures of the column write bench
 # ----------------------------------------------------------------------------
 
-import ast
 import os
 import re
 import shutil
-import struct
 import subprocess
 import sys
 from pathlib import Path
 
-from severn.checks import margins
+from severn.checks import junction, margins, raw
 
 TEMPLATE = Path(__file__).resolve().with_suffix(".sp")
 
@@ -41,8 +39,6 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 # lines of the ngspice log that void a run, and the warning of a dropped .ic
 LOG_FAULTS = re.compile(r"error|timestep too small|singular matrix|aborted", re.IGNORECASE)
 DROPPED = re.compile(r"non-existent node", re.IGNORECASE)
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class BenchError(Exception):
@@ -134,10 +130,10 @@ def write_deck(folder, netlist, header, vdd):
 # -------------------------------- simulation --------------------------------
 
 def number(word):
-    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumkg])?s?", word.lower())
-    if not match:
-        raise BenchError(f"not a number: {word!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    try:
+        return junction.number(word)
+    except junction.Unreadable as failure:
+        raise BenchError(str(failure)) from None
 
 
 def stop_time(deck):
@@ -148,33 +144,10 @@ def stop_time(deck):
 
 
 def read_raw(path):
-    """Real vectors of an ngspice binary raw file, by lowercase node name."""
-    data = Path(path).read_bytes()
-    head, found, body = data.partition(b"Binary:\n")
-    if not found:
-        raise BenchError(f"{path} is not a binary raw file")
-    fields, names = {}, []
-    lines = head.decode(errors="replace").splitlines()
-    for index, line in enumerate(lines):
-        if line.startswith("Variables:"):
-            names = [entry.split()[1].lower() for entry in lines[index + 1:] if entry.strip()]
-            break
-        key, _, value = line.partition(":")
-        fields[key.strip()] = value.strip()
     try:
-        variables, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise BenchError(f"{path} has no variable or point count") from None
-    if "complex" in fields.get("Flags", "") or len(names) != variables:
-        raise BenchError(f"{path}: expected {variables} real vectors, read {len(names)}")
-    if len(body) < 8 * variables * points:
-        raise BenchError(f"{path} holds fewer than {points} points")
-    values = struct.unpack(f"<{variables * points}d", body[:8 * variables * points])
-    vectors = {}
-    for column_index, name in enumerate(names):
-        node = re.fullmatch(r"v\((.*)\)", name)
-        vectors[node.group(1) if node else name] = values[column_index::variables]
-    return vectors
+        return raw.read(path)
+    except raw.Garbled as failure:
+        raise BenchError(str(failure)) from None
 
 
 def simulate(folder):
@@ -298,12 +271,6 @@ def measure(vectors, q, qb, vdd):
 
 # -------------------------------- estimate ----------------------------------
 
-# Zero-bias junction and overlap coefficients of nfet_01v8 and pfet_01v8 in
-# the kit's tt models (cjs, cjsws, cjswgs, cgdo), in fF per um^2 and per um.
-# Reverse bias lowers the junction part, so the estimate reads somewhat slow.
-COEFFICIENTS = {"n": {"area": 1.35, "side": 0.0367, "gate_edge": 0.238, "overlap": 0.245},
-                "p": {"area": 0.741, "side": 0.0989, "gate_edge": 0.239, "overlap": 0.0525}}
-
 DRIVER_DECK = """Write driver pull-down current against the bitline level
 .include header.spice
 .include cells.spice
@@ -326,51 +293,6 @@ quit
 """
 
 
-def expression(text, names):
-    """Value of a netlister's size expression such as int((nf+1)/2) * w/nf * 0.29."""
-    operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
-                 ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b}
-
-    def value(node):
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return node.value
-        if isinstance(node, ast.Name) and node.id.lower() in names:
-            return names[node.id.lower()]
-        if isinstance(node, ast.BinOp) and type(node.op) in operators:
-            return operators[type(node.op)](value(node.left), value(node.right))
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
-            return -value(node.operand)
-        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id == "int"
-                and len(node.args) == 1):
-            return int(value(node.args[0]))
-        raise BenchError(f"cannot evaluate {text!r}")
-
-    try:
-        return value(ast.parse(text, mode="eval").body)
-    except (SyntaxError, ZeroDivisionError):
-        raise BenchError(f"cannot evaluate {text!r}") from None
-
-
-def parameters(line):
-    """Numeric device parameters, with the quoted expressions that can be
-    evaluated from them; the rest are left out."""
-    found = dict((key.lower(), value.strip("'{}")) for key, value in
-                 re.findall(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", line))
-    values = {}
-    for key, text in found.items():
-        try:
-            values[key] = number(text)
-        except BenchError:
-            pass
-    for key, text in found.items():
-        if key not in values:
-            try:
-                values[key] = expression(text, values)
-            except BenchError:
-                pass
-    return values
-
-
 def bitline_capacitance(text):
     """Capacitance on BL in fF: the wiring capacitors of the netlist, and the
     junction and overlap of every device terminal on BL at zero bias."""
@@ -383,20 +305,10 @@ def bitline_capacitance(text):
             words = card.lower().split()
             if words[0][0] == "c" and len(words) >= 4 and words[1] != words[2] and bitline in words[1:3]:
                 own += number(words[3]) * 1e15
-            device = margins.devices([card])
-            if not device:
-                continue
-            drain, source, polarity = device[0].drain.lower(), device[0].source.lower(), device[0].polarity
-            size = parameters(card)
-            k = COEFFICIENTS[polarity]
-            for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-                if terminal != bitline:
-                    continue
-                if not {"w", area, perimeter} <= size.keys():
-                    raise BenchError(f"no w, {area} or {perimeter} on {card!r}")
-                w = size["w"]
-                own += (size[area] * k["area"] + (size[perimeter] - w) * k["side"]
-                        + w * (k["gate_edge"] + k["overlap"]))
+            try:
+                own += junction.terminal_ff(card, bitline)
+            except junction.Unreadable as failure:
+                raise BenchError(str(failure)) from None
         total += count * own
     return total
 

@@ -2,6 +2,8 @@
 # conftest.py    Built cells for the tests
 # ----------------------------------------------------------------------------
 
+import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -37,3 +39,16 @@ def netlists(tmp_path_factory):
                          capture_output=True, text=True, cwd=ROOT)
     assert run.returncode == 0, run.stderr
     return {name: (folder / f"{name}.spice").read_text() for name in params.CELLS}
+
+
+@pytest.fixture(scope="session")
+def typical_models():
+    """The tt section of the kit's combined library, with absolute paths.
+    ngspice takes about 4 s longer to read the same models through .lib."""
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT must name the kit's folder"
+    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    text = (combined / "sky130.lib.spice").read_text()
+    section = re.search(r"^\.lib tt\n(.*?)^\.endl tt", text, re.MULTILINE | re.DOTALL)
+    assert section, "no tt section in the kit's combined library"
+    return re.sub(r"^\.include (\S+)", lambda m: f".include {combined / m.group(1)}", section.group(1),
+                  flags=re.MULTILINE)

@@ -4,13 +4,14 @@
 
 import importlib.util
 import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from severn.checks import junction
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -234,8 +235,8 @@ def test_bitline_capacitance_by_hand():
 
 
 def test_netlister_size_expressions_are_evaluated():
-    size = bench.parameters("xMPGL BL WL Q VSS sky130_fd_pr__nfet_01v8 w='0.55' nf='1' "
-                            "ad='int((nf+1)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)'")
+    size = junction.parameters("xMPGL BL WL Q VSS sky130_fd_pr__nfet_01v8 w='0.55' nf='1' "
+                               "ad='int((nf+1)/2) * w/nf * 0.29' pd='2*int((nf+1)/2) * (w/nf + 0.29)'")
     assert size["ad"] == pytest.approx(0.1595) and size["pd"] == pytest.approx(1.68)
 
 
@@ -253,23 +254,11 @@ def run_bench(folder, *steps):
                           text=True, timeout=120)
 
 
-def typical_models():
-    """The tt section of the kit's combined library, with absolute paths.
-    ngspice takes about 4 s longer to read the same models through .lib."""
-    assert "PDK_ROOT" in os.environ, "PDK_ROOT must name the kit's folder"
-    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    text = (combined / "sky130.lib.spice").read_text()
-    section = re.search(r"^\.lib tt\n(.*?)^\.endl tt", text, re.MULTILINE | re.DOTALL)
-    assert section, "no tt section in the kit's combined library"
-    return re.sub(r"^\.include (\S+)", lambda m: f".include {combined / m.group(1)}", section.group(1),
-                  flags=re.MULTILINE)
-
-
 @pytest.fixture(scope="module")
-def schematic_column(netlists, tmp_path_factory):
+def schematic_column(netlists, typical_models, tmp_path_factory):
     """The schematic cells of the bench with the kit's tt models."""
     folder = tmp_path_factory.mktemp("write")
-    (folder / "header.spice").write_text(f"* tt\n{typical_models()}.temp 27\n.param vdd={VDD}\n")
+    (folder / "header.spice").write_text(f"* tt\n{typical_models}.temp 27\n.param vdd={VDD}\n")
     (folder / "cells.spice").write_text("".join(netlists[name] for name in ("write_driver", "precharge", "bitcell")))
     return folder
 
