@@ -85,8 +85,9 @@ that covers it. A test that is not built yet is named as such.
      - The clocked NOR decoder raised every local word line in precharge.
      - high
      - Word-line driver gated by a delayed copy of CLK.
-     - Not built yet: the decoder bench and the pattern row. Row C1 shows
-       that this fix alone is not enough.
+     - The decoder bench, on the schematic only (``doc/decoder_bench.rst``).
+       Row C1 shows that this fix alone is not enough. Not built yet: the
+       pattern row.
    * - R7
      - The sense-enable driver's energy was neither extracted nor a cell.
      - medium
@@ -128,8 +129,11 @@ that covers it. A test that is not built yet is named as such.
        NOR precharge starts only after the word lines are low. The glitch is
        measured over the whole cycle, falling edge included, against a limit
        of the project's own configuration.
-     - Not built yet: the decoder bench and the pattern row, both listed in
-       ``signoff/pending`` with this rule.
+     - The decoder bench and the row ``lwl_glitch``, on the schematic only.
+       With the address held 1.0 ns the unaddressed lines stay below 4.4 mV
+       in the low phase at every corner, although PCH falls only 75 ps after
+       the enable line at tt. Not built yet: the pattern row, listed in
+       ``signoff/pending``.
    * - C2
      - SAE and SAEB pass through the side gating and drive 8 columns. If SAEB
        falls after DP and DN have both dropped below the reset switches'

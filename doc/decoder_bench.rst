@@ -1,0 +1,356 @@
+=============
+Decoder bench
+=============
+
+1. Design
+=========
+
+The decoder bench drives the decoder column (``decoder_column``) through all
+32 words at a 4 ns cycle and measures every local word line over whole
+cycles. It is the command bench ``decoder`` of ``signoff/sram16.toml``. At
+each corner signoff runs ``benches/decoder.py``, which writes the parts of
+the deck that depend on the netlist beside the plain ngspice deck
+``benches/decoder.sp``, runs ngspice and prints the figures. Every local
+word line carries the load of 8 bitcells and the met1 line between them.
+
+The cell is read only through its ports, with three exceptions that the
+generator finds in the netlist itself: the NOR node of each row, the enable
+line of each side (WLEN_L and WLEN_R) and the precharge clock PCH. It starts
+at each word-line port, takes the p device on it (the word-line pull-up), its
+gate (NORB) and its other end (the side's enable line), then the inverter
+that drives NORB, whose input is the row's NOR node. The NOR node must have a
+p device to VDD that is not gated by NORB, and the gate of that precharge
+device is PCH. Each of these must be exactly one net, both sides of a row
+must share one NOR node, the 16 NOR nodes must differ, and all rows must
+share one PCH, or the command stops with status 1. Subcircuits are expanded
+first, so the same code reads the hierarchical schematic (``xxrow5.nor``) and
+a flat extracted netlist with any inner net names.
+
+2. Word-line load
+=================
+
+A local word line crosses 8 bitcells at the 5.0 um column pitch. The bench
+models it as 8 segments, each a 5.0 um by 0.23 um met1 resistor of the kit's
+``sky130_fd_pr__res_generic_m1`` (so its resistance follows the corner and
+the temperature, about 2.7 ohm a segment) followed by a capacitor to ground.
+
+The capacitance is measured at each corner in a short run of the bitcell
+from the bench's own netlist (``wordline.sp``). Eight bitcells hold
+alternate data, with BL and BLB at VDD as after a precharge, and their WL
+rises from 0 to VDD in 50 ps. The charge that the WL source delivers until
+1 ns later, over VDD, is the cells' capacitance. The run stops unless every
+storage node starts within 10 % of VDD of its rail and every cell still holds
+its data at the end. Where the bitcell carries no wiring capacitor on WL (the
+schematic), the met1 line's capacitance to substrate is added from the area
+and perimeter values of the kit's Magic extraction rules at the corner's cap
+setting. An extracted bitcell already holds its piece of the word line in its
+own capacitors, so nothing is added for it. The total is spread evenly over
+the 8 segments.
+
+The loads on the schematic were these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cap setting
+     - 8 bitcells (fF)
+     - met1 line (fF)
+     - load (fF)
+   * - tt
+     - typical
+     - 7.86
+     - 3.48
+     - 11.35
+   * - ss_cold
+     - high
+     - 7.67
+     - 4.30
+     - 11.97
+   * - ff_hot
+     - low
+     - 8.10
+     - 2.94
+     - 11.04
+
+The extracted bitcell gives 18.4 to 18.8 fF for the same line, because its
+word line couples about 1.0 fF a cell to the VSS rail beside it. The met1
+estimate leaves that coupling out, so the schematic load is light by about
+40 %. ``signoff run`` uses the extracted bitcell, which has a layout, even
+while the decoder column is still a schematic.
+
+3. Clock and address
+====================
+
+CLK has a 4 ns cycle, is high for 2 ns between its 50 % points and has 50 ps
+edges. Its first rise passes 50 % at 1 ns. Cycle k runs from the k-th rise to
+the next one, and the run ends 0.1 ns after the 33rd rise, which closes cycle
+32. The time before the first rise is cycle 0, in which no line is addressed.
+
+The address must be steady from 0.3 ns before to 0.3 ns after each rise
+(setup and hold, both from CLK at 50 % to the start or end of the address's
+50 ps edge). The change that follows cycle k is placed, in turn, just after
+the hold time, 3 ns after the rise, or just before the setup time of the next
+rise. Cycles 4, 7, 10 and so on to 31 therefore see their address only for
+the 0.6 ns of the setup-and-hold window.
+
+The 32 words run in the order below (side and row, A[4] = 1 on the right).
+The left rows follow a Gray code and each is paired with its complement on
+the right, so every second change flips all five address bits and the others
+move one row bit on one side.
+
+    L0 R15 R14 L1 L3 R12 R13 L2 L6 R9 R8 L7 L5 R10 R11 L4
+    L12 R3 R2 L13 L15 R0 R1 L14 L10 R5 R4 L11 L9 R6 R7 L8
+
+4. Figures
+==========
+
+Every word-line figure is read at the far end of the line, and the glitch
+also at the port. The bench prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - lwl_glitch_mv
+     - highest voltage of any unaddressed local word line in any cycle, cycle 0
+       included, over the whole cycle with both CLK edges; never below 0
+   * - decode_errors
+     - cycles in which the set of lines above VDD / 2 is not exactly the
+       addressed line (a wrong line, a second line or none)
+   * - wl_delay_ns
+     - CLK at 50 % to the addressed line's first rise through 50 %, the
+       slowest cycle
+   * - wl_width_ns
+     - narrowest pulse of the addressed line at 50 %; a cycle whose line does
+       not rise counts as 0
+   * - wlen_margin_ns
+     - the earliest enable line (either side) rising through 50 % minus the
+       slowest unaddressed NOR node falling through 50 %, the least over the
+       cycles; a NOR node that does not fall counts as falling at the end of
+       the cycle
+   * - nor_restore_mv
+     - VDD minus the lowest NOR node at each CLK rise, the largest
+   * - wl_stage_ns
+     - the addressed side's enable at 50 % to the line at 50 %, the slowest
+   * - pch_delay_ns
+     - CLK rising at 50 % to PCH rising at 50 %, the slowest; the latches
+       cannot close before it
+   * - idd_ua
+     - mean current from VDD over cycles 1 to 32, word-line loads included
+       and the ideal CLK and address sources excluded
+   * - wl_load_ff, wl_line_ff, driver_ua, wl_estimate_ns, wl_step_ns
+     - the load and the hand estimate of section 7
+
+The rows below hold the decoder column at every corner. They are the
+project's own and are never eased.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - lwl_glitch
+     - lwl_glitch_mv
+     - at most 120 mV (10 % of VDD)
+   * - decode_errors
+     - decode_errors
+     - at most 0
+   * - wl_width
+     - wl_width_ns
+     - at least 1.0 ns
+   * - wlen_margin
+     - wlen_margin_ns
+     - at least 0.2 ns
+   * - nor_restore
+     - nor_restore_mv
+     - at most 10 mV
+
+Glitch and restore can be microvolts, and decode_errors is a count, so the
+bench lists all three in ``as_printed``.
+
+5. Results
+==========
+
+The figures below were printed by
+``signoff sim signoff/sram16.toml decoder --corner CORNER --schematic`` at
+commit be2617d, with the schematic decoder column and bitcell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - lwl_glitch_mv
+     - 1247
+     - 1244
+     - 14.3
+   * - decode_errors
+     - 9
+     - 6
+     - 9
+   * - wl_width_ns
+     - 0
+     - 0
+     - 0
+   * - wlen_margin_ns
+     - -2.80
+     - -2.57
+     - 0.508
+   * - nor_restore_mv
+     - 95.4
+     - 94.8
+     - 54.5
+   * - wl_delay_ns
+     - 1.374
+     - 1.656
+     - 1.254
+   * - pch_delay_ns
+     - 0.626
+     - 0.695
+     - 0.585
+   * - idd_ua
+     - 247
+     - 218
+     - 321
+   * - rows missed
+     - all five
+     - all five
+     - all but lwl_glitch
+
+Every decode error falls in a cycle whose address changed 0.3 ns after its
+own rise (cycles 1, 4, 7 to 31). The address latches are transparent while
+PCH is low, and PCH rises 0.59 to 0.70 ns after CLK (I0, I2, the NOR2 NP and
+the buffer IP of the timing cell). At tt on the schematic the latch's CKB
+falls 0.73 ns after CLK, so a change 0.3 ns after the rise reaches the NOR
+inputs during the evaluation. The line of the next word then rises as well
+(1.25 V on LWL_L12 in cycle 16 at tt), or no line rises, which gives the
+width of 0 and, through the NOR nodes that never fall, the negative margin.
+
+To see the rest of the circuit, a copy of the bench with the hold time set to
+1.0 ns was run on the same cells and headers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, hold 1.0 ns
+     - tt
+     - ss_cold
+     - ff_hot
+   * - lwl_glitch_mv
+     - 13.3
+     - 11.7
+     - 14.3
+   * - decode_errors
+     - 0
+     - 0
+     - 0
+   * - wl_width_ns
+     - 1.671
+     - 1.593
+     - 1.701
+   * - wlen_margin_ns
+     - 0.519
+     - 0.522
+     - 0.524
+   * - nor_restore_mv
+     - 95.7
+     - 92.3
+     - 54.5
+   * - wl_delay_ns
+     - 1.374
+     - 1.655
+     - 1.255
+
+With the longer hold only ``nor_restore`` is missed. Whenever the address
+changes at the pins, the latched address switches just before the next rise.
+PCH falls 1.06 ns after CLK falls, and the latch's outputs then take a
+further 0.53 to 0.83 ns (LA0 and LAB0 at tt), which leaves 0.1 to 0.4 ns. At
+tt and ff_hot the lowest node belongs to the row addressed in the cycle
+before. Its foot node was pulled to about -0.1 V by the falling CLKF and was
+not precharged, because all four of its address devices were off. When the
+new address turns one of them on, the NOR node shares its charge with the
+foot node, and the precharge device cannot restore it in time (1.105 V on
+row 15's NOR node at the rise at 9 ns, tt). At ss_cold the lowest node is
+that of the newly addressed row, whose address devices all turn off in those
+last 0.1 to 0.4 ns.
+
+The falling edge is close as well. At tt the enable line falls through
+50 % 0.99 ns after CLK falls, and PCH falls through 50 % only 75 ps later,
+with the enable line at about 0.13 V. In the low phase the unaddressed lines
+stayed below 1.4 mV at tt, 1.3 mV at ss_cold and 4.4 mV at ff_hot. The
+highest value (lwl_glitch_mv, 12 to 14 mV) came 0.6 to 0.75 ns after the
+rise, during the evaluation.
+
+6. Netlists
+===========
+
+The bench needs ``decoder_column`` with the ports A0 to A4, CLK, LWL_L0 to
+LWL_L15, LWL_R0 to LWL_R15, VDD and VSS in that order, and ``bitcell`` with
+BL, BLB, WL, VDD and VSS. Its [[bench]] entry lists both cells. With
+``--schematic`` both are schematics. In ``signoff run`` the bitcell is
+extracted, and the decoder column will be once its layout is drawn. The rows
+of section 4 are then judged on the extracted netlist, and their items
+``ROW/schematic`` hold the schematic.
+
+7. Hand estimate
+================
+
+The hand estimate is the time for one left word line to rise from 0 to
+VDD / 2: C times VDD / 2 over I. C is the bench's load of the line plus the
+junction and overlap of the three devices on it, counted at zero bias with
+the coefficients that the write bench uses. I is the harmonic mean of the
+current from the line's pull-up in a DC sweep of the line from 0 to VDD / 2,
+with its enable at VDD and its gate at 0. The same devices and load are then
+simulated with a 50 ps step on the enable. The estimate step of
+``benches/decoder.py`` prints both, at every corner, and
+``test_hand_estimate_is_within_a_factor_of_two_of_the_driven_stage`` keeps
+them within a factor of 2 on the schematic at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - line capacitance, hand count (fF)
+     - 14.55
+     - 15.18
+     - 14.25
+   * - pull-up current (uA)
+     - 167
+     - 129
+     - 195
+   * - estimate (ns)
+     - 0.052
+     - 0.071
+     - 0.044
+   * - stage with an enable step (ns)
+     - 0.073
+     - 0.071
+     - 0.064
+   * - stage in the column, wl_stage_ns
+     - 0.168
+     - 0.219
+     - 0.140
+
+The step simulation is within 1.5 times of the estimate. In the column the
+stage takes 3.2 times the estimate at tt, because the enable line is itself
+slow: it is loaded by the sources of all 16 pull-ups on its side and rises
+over about 0.2 ns, and a pull-up conducts only once its enable has passed
+about 0.7 V. A stronger word-line pull-up will therefore do little for
+``wl_delay``. The enable buffer and its input, the side NAND, set it.
+
+8. Run time
+===========
+
+One corner of ``signoff sim signoff/sram16.toml decoder --schematic`` took
+42 to 45 s of wall time, nearly all of it the 129.1 ns transient of the
+column's 358 devices and the 32 word-line ladders. The three corners with
+``-j 2`` took 1 min 42 s. The bench's tests take about 5 s, four short
+ngspice runs of the schematic at tt included.

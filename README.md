@@ -47,9 +47,9 @@ items, `signoff/pending`, which CI prints at the end of every run.
 | `src/severn/plan.py` | nets of every gate and strip, read by both views |
 | `src/severn/layout/` | finger-row drawer (`mos.py`), guard ring, matched pair, cross-coupled pair, current mirror, dummy rows, and the column cells: bitcell and its arrays, precharge, write driver |
 | `src/severn/schematic/` | Hdl21 generators |
-| `src/severn/checks/` | own checks and measurements: capacitance balance, the butterfly's noise margins, the bitcell's storage nets and write trip |
-| `benches/` | command benches that signoff runs at every corner on the extracted netlists: bitcell margins and the column write, each a Python generator beside its plain ngspice deck |
+| `src/severn/checks/` | own checks and measurements: capacitance balance, the butterfly's noise margins, the bitcell's storage nets and write trip, the ngspice raw reader, the junction hand count, and the decoder's traced nets and word-line figures |
+| `benches/` | command benches that signoff runs at every corner on the extracted netlists: bitcell margins, the column write and the decoder column, each a Python generator beside its plain ngspice deck |
 | `src/severn/views/` | pictures of the built cells for the documents (`make pictures`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere |
-| `doc/` | design review, primitive catalogue, the bitcell and write bench datasheets, the crossings, and their pictures |
+| `doc/` | design review, primitive catalogue, the bitcell, write bench and decoder bench datasheets, the crossings, and their pictures |
