@@ -21,7 +21,6 @@ TEMPLATE = Path(__file__).resolve().with_suffix(".sp")
 CELL = "decoder_column"
 PORTS = params.CELLS[CELL].ports
 BITCELL = "bitcell"
-BITCELL_PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
 ROWS = params.ROWS
 SIDES = ("L", "R")
 LINES = {side: [f"lwl_{side.lower()}{row}" for row in range(ROWS)] for side in SIDES}
@@ -95,12 +94,9 @@ def environment():
 
 def checked(text, name, ports):
     try:
-        found, body = margins.subcircuit(text, name)
+        return margins.cell(text, name, ports)
     except margins.NotABitcell as failure:
         raise BenchError(str(failure)) from None
-    if [p.upper() for p in found] != list(ports):
-        raise BenchError(f"{name} has ports {' '.join(found)}, not {' '.join(ports)}")
-    return found, body
 
 
 def traced(text):
@@ -113,17 +109,15 @@ def traced(text):
 
 
 def storage_nets(text):
-    ports, body = checked(text, BITCELL, BITCELL_PORTS)
     try:
-        storage = margins.storage_nets(ports, body)
+        return margins.bitcell_storage(text, BITCELL)
     except margins.NotABitcell as failure:
         raise BenchError(f"{BITCELL}: {failure}") from None
-    return storage["BL"].lower(), storage["BLB"].lower()
 
 
 def wired(text):
     """True if the bitcell carries wiring capacitors on WL, as an extracted one does."""
-    ports, body = checked(text, BITCELL, BITCELL_PORTS)
+    ports, body = checked(text, BITCELL, margins.BITCELL_PORTS)
     wordline = ports[2].lower()
     for card in margins.cards(body):
         fields = card.lower().split()

@@ -22,7 +22,6 @@ WORD_LINES = {WRITE_ZERO: "WLZERO", WRITE_ONE: "WLONE"}
 
 # cells and their ports, in the schematic's order
 BITCELL = "bitcell"
-BITCELL_PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
 PERIPHERY = {"precharge": ("BL", "BLB", "PCHB", "VDD"),
              "write_driver": ("BL", "BLB", "WE", "D", "VDD", "VSS")}
 
@@ -48,24 +47,18 @@ class BenchError(Exception):
 # --------------------------------- netlist ----------------------------------
 
 def cell(text, name, ports):
-    """Port list and body of one subcircuit, its ports checked by name and order."""
     try:
-        found, body = margins.subcircuit(text, name)
+        return margins.cell(text, name, ports)
     except margins.NotABitcell as failure:
         raise BenchError(str(failure)) from None
-    if [p.upper() for p in found] != list(ports):
-        raise BenchError(f"{name} has ports {' '.join(found)}, not {' '.join(ports)}")
-    return found, body
 
 
 def storage_nets(text):
     """The bitcell's storage nets, the one on BL's side first."""
-    ports, body = cell(text, BITCELL, BITCELL_PORTS)
     try:
-        storage = margins.storage_nets(ports, body)
+        return margins.bitcell_storage(text, BITCELL)
     except margins.NotABitcell as failure:
         raise BenchError(f"{BITCELL}: {failure}") from None
-    return storage["BL"].lower(), storage["BLB"].lower()
 
 
 def check_periphery(text):
@@ -298,7 +291,7 @@ def bitline_capacitance(text):
     junction and overlap of every device terminal on BL at zero bias."""
     total = 0.0
     for name, count in ((BITCELL, ROWS), ("precharge", 1), ("write_driver", 1)):
-        ports, body = cell(text, name, BITCELL_PORTS if name == BITCELL else PERIPHERY[name])
+        ports, body = cell(text, name, margins.BITCELL_PORTS if name == BITCELL else PERIPHERY[name])
         bitline = ports[0].lower()
         own = 0.0
         for card in margins.cards(body):

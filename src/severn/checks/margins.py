@@ -9,6 +9,7 @@ import numpy as np
 
 BITLINES = ("BL", "BLB")
 WORDLINE = "WL"
+BITCELL_PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
 FAILED = re.compile(r"error|aborted|too small|singular|trouble with node", re.IGNORECASE)
 
 
@@ -109,6 +110,15 @@ def subcircuit(text, name):
     raise NotABitcell(f"subcircuit {name} has no .ends")
 
 
+def cell(text, name, ports):
+    """(ports, body) of one subcircuit, its ports checked by name and order,
+    because decks connect cells by position."""
+    found, body = subcircuit(text, name)
+    if [p.upper() for p in found] != list(ports):
+        raise NotABitcell(f"{name} has ports {' '.join(found)}, not {' '.join(ports)}")
+    return found, body
+
+
 def devices(body):
     found = []
     for card in cards(body):
@@ -164,6 +174,13 @@ def storage_nets(ports, body):
     if found["BL"] == found["BLB"]:
         raise NotABitcell(f"BL and BLB reach the same storage net {found['BL']}")
     return found
+
+
+def bitcell_storage(text, name="bitcell"):
+    """Lowercase storage nets of a bitcell in a netlist, BL's side first."""
+    ports, body = cell(text, name, BITCELL_PORTS)
+    storage = storage_nets(ports, body)
+    return storage["BL"].lower(), storage["BLB"].lower()
 
 
 def probed(name, ports, body, storage, probed_name):
