@@ -437,11 +437,11 @@ class RowDecoder(Logic):
 class AddressLatch(Logic):
     """One address bit, transparent while CK is low and holding while it is
     high, with buffered true and complement outputs for 16 rows of NOR
-    inputs. CK is PCH, which is high while CLK or CLKD is high."""
-    input_n_w: float = 0.42       # CK inverter, clocked inverters and MB
-    input_p_w: float = 0.84
-    output_n_w: float = 0.84      # output inverters Q and QB
-    output_p_w: float = 1.68
+    inputs. CK is the timing cell's LCK, high while CLK or CLKD is high."""
+    input_n_w: float = 0.84       # CK inverter, clocked inverters and MB
+    input_p_w: float = 2.52
+    output_n_w: float = 1.26      # output inverters Q and QB
+    output_p_w: float = 2.52
     n_l: float = 0.15
     p_l: float = 0.35
     n_device: str = "nfet_01v8"
@@ -460,8 +460,9 @@ class DecoderTiming(Logic):
     """Buffers CLK to the feet (CLKF), delays it through a chain (CLKD),
     and makes for each side WLENB = NAND(CLK, CLKD AND SEL) and its buffered
     complement WLEN, which drives the selected word line, and the precharge
-    clock PCH = CLK OR WLEN_L OR WLEN_R (severn.plan.timing_gates). SEL_L and
-    SEL_R are complements."""
+    clock PCH = CLK OR WLEN_L OR WLEN_R, and LCK = CLK OR CLKD for the
+    address latches (severn.plan.timing_gates). SEL_L and SEL_R are
+    complements."""
     delay_stages: int = 2         # stages of the chain, an even number: inverters, then a NOR2
     delay_n_w: float = 0.84
     delay_p_w: float = 3.36
@@ -490,8 +491,8 @@ class DecoderTiming(Logic):
 
     @property
     def ports(self):
-        return ("CLK", "SEL_L", "SEL_R", "CLKF", "PCH", "WLEN_L", "WLENB_L", "WLEN_R", "WLENB_R",
-                "VDD", "VSS")
+        return ("CLK", "SEL_L", "SEL_R", "CLKF", "PCH", "LCK", "WLEN_L", "WLENB_L", "WLEN_R",
+                "WLENB_R", "VDD", "VSS")
 
 
 @dataclass(frozen=True)

@@ -218,7 +218,11 @@ def timing_gates(cell: params.DecoderTiming):
     NAND(CLKB, WLOFF) with WLOFF = NOR(WLEN_L, WLEN_R), read from the enable
     lines themselves: PCH rises two gates after CLK, with CLKF, and falls
     only once CLK is low and both enable lines have fallen, so no NOR node
-    precharges under a high enable."""
+    precharges under a high enable. LCK = CLK OR CLKD clocks the address
+    latches alone, from an inverter of its own, so it rises well before PCH,
+    which carries the 16 precharge gates, and sets the address hold time. It
+    falls once CLKI has fallen, so a new side select cannot raise an enable
+    of the other side."""
     gate = (cell.gate_n_w, cell.gate_p_w)
     buffer = (cell.buffer_n_w, cell.buffer_p_w)
     delay = (cell.delay_n_w, cell.delay_p_w)
@@ -226,7 +230,8 @@ def timing_gates(cell: params.DecoderTiming):
     pch = (cell.pch_n_w, cell.pch_p_w)
     off = (cell.off_n_w, cell.off_p_w)
     gates = [
-        Gate("I0", "inv", ("CLK",), "CLKB", *gate),
+        Gate("I0", "inv", ("CLK",), "CLKB", *buffer),
+        Gate("I3", "inv", ("CLK",), "CLKBL", *gate),
         Gate("I1", "inv", ("CLKB",), "CLKF", *buffer),
         Gate("I2", "inv", ("CLKB",), "CLKI", *gate),
     ]
@@ -240,5 +245,6 @@ def timing_gates(cell: params.DecoderTiming):
                   Gate(f"NE{s}", "nand2", ("CLKI", f"CLKD_{s}"), f"WLENB_{s}", *side),
                   Gate(f"IE{s}", "inv", (f"WLENB_{s}",), f"WLEN_{s}", *buffer)]
     gates += [Gate("NO", "nor2", ("WLEN_L", "WLEN_R"), "WLOFF", *off),
-              Gate("NP", "nand2", ("CLKB", "WLOFF"), "PCH", *pch)]
+              Gate("NP", "nand2", ("CLKB", "WLOFF"), "PCH", *pch),
+              Gate("NL", "nand2", ("CLKBL", "CLKDB"), "LCK", *gate)]
     return gates
