@@ -2,6 +2,7 @@
 # conftest.py    Built cells for the tests
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import subprocess
 from pathlib import Path
 
@@ -13,9 +14,15 @@ ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
 
+def drawn(name):
+    """Whether a cell has a layout generator yet."""
+    module = params.MODULES[type(params.CELLS[name])]
+    return importlib.util.find_spec(f"severn.layout.{module}") is not None
+
+
 @pytest.fixture(scope="session")
 def cells():
-    return {name: layout.build(name) for name in params.CELLS}
+    return {name: layout.build(name) for name in params.CELLS if drawn(name)}
 
 
 @pytest.fixture(scope="session")

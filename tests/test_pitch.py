@@ -24,9 +24,14 @@ OVER = {
 }
 
 
+# The decoder's cells stand beside the array in a column of their own.
+DECODER = (params.RowDecoder, params.AddressLatch, params.DecoderTiming, params.DecoderColumn)
+
+
 def signed_off():
     with open(CONFIG, "rb") as handle:
-        return tomllib.load(handle)["library"]["cells"]
+        cells = tomllib.load(handle)["library"]["cells"]
+    return [name for name in cells if not isinstance(params.CELLS[name], DECODER)]
 
 
 @pytest.mark.parametrize("name", [
