@@ -5,7 +5,7 @@
 from collections import Counter
 from dataclasses import dataclass
 
-from severn import params
+from severn import params, tech
 
 
 @dataclass(frozen=True)
@@ -198,3 +198,63 @@ def timing_gates(cell: params.DecoderTiming):
         gates += [Gate(f"NE{s}", "nand2", ("WLEN", f"SEL_{s}"), f"WLENB_{s}", *side),
                   Gate(f"IE{s}", "inv", (f"WLENB_{s}",), f"WLEN_{s}", *buffer)]
     return gates
+
+
+# -------------------------------- row decoder -------------------------------
+
+# Widest finger of each device row in the row decoder's layout, nm: the n row,
+# the p row of the word-line drivers and the inverter, the low p row of the
+# precharge and keeper over the address devices, and the release devices,
+# whose gate contacts sit inside the n row. A wider device is split into equal
+# fingers, each a device of its own in both views, because ngspice bins an
+# nf > 1 device on its total width.
+DECODER_ROWS = {"n": 1000, "p": 1030, "low": 420, "release": 450}
+
+
+@dataclass(frozen=True)
+class Fingers:
+    count: int
+    w: int             # nm, one finger
+
+
+def decoder_fingers(width_um, row, device, what):
+    """The fewest equal fingers that make up width_um, each a multiple of
+    10 nm, at least the device minimum and no wider than the row allows."""
+    total = params.to_nm(width_um, what)
+    widest, least = DECODER_ROWS[row], tech.device(device).w_min
+    count = max(1, -(-total // widest))
+    while total // count >= least:
+        if total % (10 * count) == 0:
+            return Fingers(count, total // count)
+        count += 1
+    raise ValueError(f"{what} = {width_um} um does not split into equal fingers of "
+                     f"{least / 1000} to {widest / 1000} um on the 10 nm grid")
+
+
+def finger_names(name, count):
+    """A device of several fingers numbers them from 1."""
+    return [name] if count == 1 else [f"{name}{k}" for k in range(1, count + 1)]
+
+
+def decoder_devices(cell: params.RowDecoder):
+    """(name, kind, drain, gate, source, fingers) of every device of one row
+    decoder; kind is n, p or keeper."""
+    models = {"n": cell.n_device, "p": cell.p_device, "keeper": cell.keeper_device}
+
+    def entry(name, field, kind, row, drain, gate, source):
+        fingers = decoder_fingers(getattr(cell, field), row, models[kind], f"{name}: {field}")
+        return (name, kind, drain, gate, source, fingers)
+
+    devices = [entry("MPRE", "precharge_w", "p", "low", "NOR", "PCH", "VDD"),
+               entry("MKEEP", "keeper_w", "keeper", "low", "NOR", "NORB", "VDD")]
+    devices += [entry(f"MA{bit}", "address_w", "n", "n", "NOR", f"X{bit}", "FOOT")
+                for bit in range(params.ROW_BITS)]
+    devices += [entry("MFOOT", "foot_w", "n", "n", "FOOT", "CLKF", "VSS"),
+                entry("MINVN", "inverter_n_w", "n", "n", "NORB", "NOR", "VSS"),
+                entry("MINVP", "inverter_p_w", "p", "p", "NORB", "NOR", "VDD")]
+    for side in ("L", "R"):
+        wordline = f"LWL_{side}"
+        devices += [entry(f"MDP{side}", "driver_p_w", "p", "p", wordline, "NORB", f"WLEN_{side}"),
+                    entry(f"MDN{side}", "driver_n_w", "n", "n", wordline, "NORB", "VSS"),
+                    entry(f"MRN{side}", "release_n_w", "n", "release", wordline, f"WLENB_{side}", "VSS")]
+    return devices

@@ -29,6 +29,7 @@ RULES = {
     "nwell_width":         Rule("nwell.1", 840),
     "nwell_enclose_pdiff": Rule("difftap.8", 180),
     "nwell_enclose_ntap":  Rule("difftap.10", 180),
+    "ndiff_nwell_space":   Rule("difftap.9", 340),
     "poly_width":          Rule("poly.1a", 150),
     "poly_space":          Rule("poly.2", 210),
     "poly_diff_space":     Rule("poly.4", 75),

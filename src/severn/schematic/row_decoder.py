@@ -4,7 +4,7 @@
 
 import hdl21 as h
 
-from severn import params
+from severn import params, plan
 from severn.schematic.devices import mos
 
 
@@ -19,27 +19,15 @@ def generate(name, cell: params.RowDecoder):
     devices = {"n": (cell.n_device, cell.n_l), "p": (cell.p_device, cell.p_l),
                "keeper": (cell.keeper_device, cell.keeper_l)}
 
-    def add(kind, w, d, g, s, instance):
+    # NOR node: precharge on PCH, keeper on NORB, address pull-downs over a
+    # foot on CLKF; NORB from the inverter, which the keeper and both word
+    # lines' gates read; each word line driven from its side's enable line
+    # through a pfet on NORB, held low by an nfet on NORB and released by an
+    # nfet on WLENB. Every finger is a device of its own, as in the layout.
+    for instance, kind, drain, gate, source, fingers in plan.decoder_devices(cell):
         device, l = devices[kind]
         body = "VSS" if kind == "n" else "VDD"
-        size = mos(device, params.to_nm(w, "w"), params.to_nm(l, "l"), 1)
-        module.add(size(d=net(d), g=net(g), s=net(s), b=net(body)), name=instance)
-
-    # NOR node: precharge on PCH, keeper on NORB, address pull-downs over a foot on CLKF
-    add("p", cell.precharge_w, "NOR", "PCH", "VDD", "MPRE")
-    add("keeper", cell.keeper_w, "NOR", "NORB", "VDD", "MKEEP")
-    for bit in range(params.ROW_BITS):
-        add("n", cell.address_w, "NOR", f"X{bit}", "FOOT", f"MA{bit}")
-    add("n", cell.foot_w, "FOOT", "CLKF", "VSS", "MFOOT")
-
-    # NORB, which the keeper and both word-line gates read
-    add("n", cell.inverter_n_w, "NORB", "NOR", "VSS", "MINVN")
-    add("p", cell.inverter_p_w, "NORB", "NOR", "VDD", "MINVP")
-
-    # word lines: the enable line drives the selected one through a pfet on NORB
-    for side in ("L", "R"):
-        wordline = f"LWL_{side}"
-        add("p", cell.driver_p_w, wordline, "NORB", f"WLEN_{side}", f"MDP{side}")
-        add("n", cell.driver_n_w, wordline, "NORB", "VSS", f"MDN{side}")
-        add("n", cell.release_n_w, wordline, f"WLENB_{side}", "VSS", f"MRN{side}")
+        size = mos(device, fingers.w, params.to_nm(l, "l"), 1)
+        for each in plan.finger_names(instance, fingers.count):
+            module.add(size(d=net(drain), g=net(gate), s=net(source), b=net(body)), name=each)
     return module
