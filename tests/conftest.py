@@ -17,8 +17,7 @@ HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 
 
 def drawn(name):
-    """Whether a cell has a layout generator yet; the row decoder and the
-    decoder column do not."""
+    """Whether a cell has a layout generator yet."""
     module = params.MODULES[type(params.CELLS[name])]
     return importlib.util.find_spec(f"severn.layout.{module}") is not None
 
