@@ -397,7 +397,9 @@ class RowDecoder(Logic):
     """One row of the clocked NOR local row decoder, at the bitcell's row
     height. The NOR node is precharged by a pfet on PCH, pulled down by four
     address devices (gates X0 to X3) through a foot on CLKF, and held high by
-    a weak keeper on its complement NORB. Each local word line has a pfet
+    a weak keeper on its complement NORB. The node between the address
+    devices and the foot is precharged too, so that an address device turned
+    on late in the precharge shares no charge with the NOR node. Each local word line has a pfet
     from its side's enable WLEN_L or WLEN_R, gated by NORB, so the enable line
     drives the one selected word line; an nfet on NORB holds an unselected
     line low and an nfet on WLENB_L or WLENB_R pulls the selected line the
@@ -407,11 +409,12 @@ class RowDecoder(Logic):
     keeper_l: float = 1.0
     address_w: float = 1.0
     foot_w: float = 2.0
+    foot_precharge_w: float = 0.42 # FOOT to VDD on PCH
     inverter_n_w: float = 0.84    # NOR node to NORB
     inverter_p_w: float = 0.84
     driver_p_w: float = 3.0       # enable line to word line, gated by NORB
     driver_n_w: float = 1.0       # word line to VSS, gated by NORB
-    release_n_w: float = 0.6      # word line to VSS, gated by WLENB
+    release_n_w: float = 0.84     # word line to VSS, gated by WLENB
     n_l: float = 0.15
     p_l: float = 0.35
     n_device: str = "nfet_01v8"
@@ -420,7 +423,7 @@ class RowDecoder(Logic):
 
     def __post_init__(self):
         self.check(("address_w", "foot_w", "inverter_n_w", "driver_n_w", "release_n_w"),
-                   ("precharge_w", "inverter_p_w", "driver_p_w"))
+                   ("precharge_w", "foot_precharge_w", "inverter_p_w", "driver_p_w"))
         check_device(self.keeper_device, self.keeper_w, self.keeper_l)
         check_polarity(self.keeper_device, "p", "keeper")
         if self.keeper_w / self.keeper_l >= self.address_w / self.n_l / 4:

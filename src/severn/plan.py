@@ -296,7 +296,8 @@ def decoder_devices(cell: params.RowDecoder):
         return (name, kind, drain, gate, source, fingers)
 
     devices = [entry("MPRE", "precharge_w", "p", "low", "NOR", "PCH", "VDD"),
-               entry("MKEEP", "keeper_w", "keeper", "low", "NOR", "NORB", "VDD")]
+               entry("MKEEP", "keeper_w", "keeper", "low", "NOR", "NORB", "VDD"),
+               entry("MPF", "foot_precharge_w", "p", "low", "FOOT", "PCH", "VDD")]
     devices += [entry(f"MA{bit}", "address_w", "n", "n", "NOR", f"X{bit}", "FOOT")
                 for bit in range(params.ROW_BITS)]
     devices += [entry("MFOOT", "foot_w", "n", "n", "FOOT", "CLKF", "VSS"),
