@@ -37,16 +37,22 @@ as the cell ``decoder_column``.
 
 Every row holds a NOR node with a precharge pfet on PCH, a weak keeper
 (pfet_01v8, 0.42/1.0 um) gated by the node's complement NORB, four address
-nfets and a foot on CLKF. The address nfet of bit k is gated by Ak when the
-row's bit k is 0 and by its complement when it is 1, so only the addressed
-row's node stays high while CLK is high. Each local word line is driven from
-its side's enable line WLEN_L or WLEN_R through a pfet gated by NORB. An nfet
-on NORB holds the word line of every unselected row low, and an nfet on the
-side's WLENB pulls the selected line down through the last threshold when
-its enable falls. Only the selected row's driver conducts from the enable
-line, so that line, not the row, supplies the word line's charge.
+nfets and a foot on CLKF. The address nfet of bit k is gated by the latched
+Ak when the row's bit k is 0 and by its complement when it is 1, so only the
+addressed row's node stays high while CLK is high. The node between the
+address nfets and the foot is precharged on PCH as well. Without it, an
+address nfet that turned on late in the precharge, in the row that had been
+selected, shared the NOR node's charge with the discharged foot node, and the
+node was 44 mV low at the next rising edge at ss and -40 C on the schematic.
 
-The timing cell makes, from CLK:
+Each local word line is driven from its side's enable line WLEN_L or WLEN_R
+through a pfet gated by NORB. An nfet on NORB holds the word line of every
+unselected row low, and an nfet on the side's WLENB pulls the selected line
+down through the last threshold when its enable falls. Only the selected
+row's driver conducts from the enable line, so that line, not the row,
+supplies the word line's charge.
+
+The timing cell makes these signals from CLK and the latched A4:
 
 .. list-table::
    :header-rows: 1
@@ -55,31 +61,38 @@ The timing cell makes, from CLK:
      - logic
      - purpose
    * - CLKF
-     - buffered CLK
+     - CLK, buffered
      - foot of all 16 NOR nodes
    * - CLKD_L, CLKD_R
-     - CLK delayed by two stages, AND the side's select
+     - CLK delayed by two stages, the second a NOR2 with the other side's
+       select, so CLKD AND SEL
      - holds the enable back until the unselected NOR nodes have fallen
    * - WLEN_L, WLEN_R
      - CLK AND CLKD_s, buffered
      - drives the selected word line
    * - PCH
      - CLK OR WLEN_L OR WLEN_R
-     - precharges the NOR nodes and clocks the address latches
+     - precharges the NOR nodes
+   * - LCK
+     - CLK OR CLKD
+     - clocks the address latches
 
-On the rising edge the enables wait for the delayed clock, so every
-unselected NOR node has fallen before any word line can rise. On the falling
+On the rising edge each enable waits for the delayed clock, so every
+unselected NOR node has fallen before a word line can rise. On the falling
 edge the enables fall two gates after CLK, and PCH falls only once CLK is low
 and both enable lines have fallen. No NOR node is therefore precharged while
-an enable line is high, which is the failure of design review case C1. PCH is
-read from the enable lines themselves rather than from the delayed clock, as
-the plan has it, because in a schematic sweep with the plan's PCH = CLK OR
-CLKD the precharge began 0.3 ns before WLEN_L had fallen at tt.
+an enable line is high, which was the failure of design review case C1. PCH
+is read from the enable lines themselves rather than from the delayed clock,
+as the plan has it, because with PCH = CLK OR CLKD the precharge began 0.3 ns
+before WLEN_L had fallen at tt on the schematic.
 
-The address latches are transparent while PCH is low and hold while it is
-high. They therefore hold the address from the rising edge of CLK until the
-word line has fallen, and a new address can only reach the NOR inputs while
-the nodes are being precharged.
+The address latches are transparent while LCK is low. LCK has a driver and an
+inverter of its own, so it rises about two gates after CLK, well before PCH,
+which carries the 32 precharge gates, and sets the hold time. It falls once
+CLKD has fallen, when the falling CLK has already closed both side NANDs, so a
+new side select cannot raise the other side's enable. SEL_L and SEL_R are the
+latched A4 and its complement, and the chain's NOR2 relies on their being
+complements.
 
 2. Devices
 ==========

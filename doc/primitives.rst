@@ -591,7 +591,7 @@ joined in the channel like any other net. A NAND2 or NOR2 keeps a free slot at
 each end for its input vias, and a clocked inverter draws its n and p halves
 side by side.
 
-A cell wider than 36 um is folded into two rows that face one channel, the
+A cell wider than 40 um is folded into two rows that face one channel, the
 upper row mirrored so that its p devices are next to the channel. Where a
 riser of the lower row meets one of the upper row, the lower net's track is
 placed below the upper net's. The rails of the two rows are joined by met2

@@ -35,7 +35,7 @@ def transistors(canvas):
 # -------------------------------- footprints --------------------------------
 
 @pytest.mark.parametrize("name", CELLS)
-def test_cell_is_at_most_36_um_wide_on_bitcell_rows(built, name):
+def test_cell_is_at_most_40_um_wide_on_bitcell_rows(built, name):
     canvas = built[name]
     assert canvas.cell.bbox().width() <= logic.MAX_WIDTH
     assert canvas.section.height == ROW

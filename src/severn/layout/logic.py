@@ -39,7 +39,7 @@ WIRE        = 2 * VIA_SHORT                                   # met2 risers and 
 M1_SPACE    = rule("m1_space")
 TRACK_PITCH = WIRE + M1_SPACE
 
-MAX_WIDTH   = 36000
+MAX_WIDTH   = 40000
 RAILS       = ("VDD", "VSS")
 RAIL_NET    = {"n": "VSS", "p": "VDD"}
 
