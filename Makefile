@@ -53,18 +53,20 @@ balance: netlists layouts
 
 # -------------------------------- crossings ---------------------------------
 
-# The study runs on the extracted bitcell, two ngspice runs at a time
-# because the machine is shared.
+# The study runs every bench of doc/crossings.rst on the extracted cells, two
+# ngspice runs at a time because the machine is shared.
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_hot,ff_cold,ff_hot_0v9,ss_cold_low_rc,ff_hot_high_rc,ss_cold,ff_hot
-CROSSED   := $(BUILD)/signoff/crossings.sim.bitcell_margins
+CROSSED   := bitcell_margins write
 
-# A missed row still writes the table, then fails the target; a figure that
-# was not measured fails the table.
+# A missed row still writes the document, then fails the target; a figure
+# that was not measured fails the document.
 crossings: netlists layouts
-	signoff sim -j 2 --out $(CROSSED) signoff/crossings.toml bitcell_margins \
-	    --samples 0 --corner $(CROSSINGS); status=$$?; \
-	$(VENV)/bin/python -m severn.views.crossings signoff/crossings.toml \
-	    $(CROSSED)/spec/values.csv $(CROSSINGS) doc/crossings.rst && exit $$status
+	status=0; for bench in $(CROSSED); do \
+	    signoff sim -j 2 --out $(BUILD)/signoff/crossings.sim.$$bench signoff/crossings.toml $$bench \
+	        --samples 0 --corner $(CROSSINGS) || status=1; \
+	done; \
+	$(VENV)/bin/python -m severn.views.crossings signoff/crossings.toml $(CROSSINGS) doc/crossings.rst \
+	    $(CROSSED:%=$(BUILD)/signoff/crossings.sim.%/spec/values.csv) && exit $$status
 
 # -------------------------------- sign-off ----------------------------------
 

@@ -122,3 +122,111 @@ same process and temperature with the other res and cap. ``ff_hot_high_rc``
 gives the same figures as ``ff_hot``, the same process and temperature with the
 other res and cap. The bitcell holds no resistor or capacitor of the kit, and
 its extracted wiring capacitance does not change with the res and cap corners.
+
+2. Column write
+===============
+
+The write bench (``write``) was run by ``make crossings`` at the same corners,
+on the extracted column that ``doc/write_bench.rst`` describes: the write
+driver, the precharge and 16 bitcells on one bitline pair. Each run writes a 0
+and then a 1, and the write time is the slower of the two writes. The bitline
+restore is the larger distance of BL or BLB below VDD, 1 ns after PCHB falls.
+
+The figures of every corner are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - temperature (C)
+     - VDD (V)
+     - res, cap
+     - write time (ns)
+     - bitline restore (mV)
+   * - sf_cold
+     - sf
+     - -40
+     - 1.2
+     - typ, typ
+     - 0.205
+     - 1.4127
+   * - sf_hot
+     - sf
+     - 125
+     - 1.2
+     - typ, typ
+     - 0.249
+     - 0.0029
+   * - fs_cold
+     - fs
+     - -40
+     - 1.2
+     - typ, typ
+     - 0.412
+     - 0.0004
+   * - fs_hot
+     - fs
+     - 125
+     - 1.2
+     - typ, typ
+     - 0.485
+     - 0.0005
+   * - ss_hot
+     - ss
+     - 125
+     - 1.2
+     - high, high
+     - 0.421
+     - 0.0014
+   * - ff_cold
+     - ff
+     - -40
+     - 1.2
+     - low, low
+     - 0.214
+     - 0.0003
+   * - ff_hot_0v9
+     - ff
+     - 125
+     - 0.9
+     - low, low
+     - 0.802
+     - 0.0079
+   * - ss_cold_low_rc
+     - ss
+     - -40
+     - 1.2
+     - low, low
+     - 0.357
+     - 0.4817
+   * - ff_hot_high_rc
+     - ff
+     - 125
+     - 1.2
+     - high, high
+     - 0.265
+     - 0.0014
+   * - ss_cold
+     - ss
+     - -40
+     - 1.2
+     - high, high
+     - 0.357
+     - 0.4817
+   * - ff_hot
+     - ff
+     - 125
+     - 1.2
+     - low, low
+     - 0.265
+     - 0.0014
+
+The greatest write time is 0.802 ns, at ``ff_hot_0v9``, which misses the limit
+of 0.5 ns. The greatest bitline restore is 1.4127 mV, at ``sf_cold``, which
+meets the limit of 10 mV. ``ss_cold_low_rc`` gives the same figures as
+``ss_cold``, the same process and temperature with the other res and cap.
+``ff_hot_high_rc`` gives the same figures as ``ff_hot``, the same process and
+temperature with the other res and cap. The write driver, the precharge and the
+bitcell hold no resistor or capacitor of the kit, and their extracted wiring
+capacitance does not change with the res and cap corners.

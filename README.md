@@ -20,8 +20,8 @@ Two commands are used:
 them off. `.ci/run` runs `make test` on a clean checkout and prints the open
 items. `make pictures` renders every signed-off cell to `doc/pictures/` with
 KLayout, for the primitive catalogue. `make crossings` runs the bitcell
-margins bench at the corner crossings that CI does not reach and writes
-`doc/crossings.rst`; it is not part of CI.
+margins and write benches at the corner crossings that CI does not reach and
+writes `doc/crossings.rst`, a section for each bench. It is not part of CI.
 
 ## 2. Tools
 
@@ -49,7 +49,7 @@ items, `signoff/pending`, which CI prints at the end of every run.
 | `src/severn/schematic/` | Hdl21 generators |
 | `src/severn/checks/` | own checks and measurements: capacitance balance, the butterfly's noise margins, the bitcell's storage nets and write trip |
 | `benches/` | command benches that signoff runs at every corner on the extracted netlists: bitcell margins and the column write, each a Python generator beside its plain ngspice deck |
-| `src/severn/views/` | pictures of the built cells for the documents (`make pictures`) |
+| `src/severn/views/` | pictures of the built cells for the documents (`make pictures`) and the crossings document (`make crossings`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere |
 | `doc/` | design review, primitive catalogue, the bitcell and write bench datasheets, the crossings, and their pictures |
