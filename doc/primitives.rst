@@ -562,8 +562,7 @@ figures of a ``signoff run`` of the drawn cells at commit 3c49912.
    write_driver
 
 11. Logic cells
-========
-
+===============
 
 The address latch and the decoder timing cell are drawn by one generator,
 ``severn.layout.logic``, from the gate lists of ``severn.plan``
@@ -607,41 +606,6 @@ and wells included. The area and the extracted wiring are the figures of
 ``signoff run signoff/sram16.toml --only drc,lvs,pex``, in which both cells,
 with every other listed cell, passed the KLayout and Magic DRC, LVS with pins
 and sizes, and extraction.
-=======
-12. Row decoder
-===============
-
-The row decoder is one row of the clocked NOR local decoder, drawn at the
-bitcell's row height of 3.82 um so that 16 rows stack beside the two arrays
-and mirror about their rails as the bitcell rows do. VSS runs on met1 along
-the bottom edge and VDD along the top one, each 0.30 um inside the cell, over
-a p-tap strip and an n-tap strip that tie the wells. The n devices stand in a
-row above VSS and the p devices in one nwell below VDD, which runs to both
-sides and merges with the bitcells' nwell. The gate contacts of both rows
-share one band between them. LWL_L and LWL_R leave on met1 at the bitcell's
-word line, 0.44 um to 0.67 um from the VSS edge, at the left and the right
-side.
-
-From left to right the cell holds the left word-line driver, the inverter,
-the foot and the four address devices with the precharge and the keeper over
-them, and the right driver, which is the left one mirrored. Each driver's
-pfets share their first gates with its NORB nfets, and its release nfet is
-contacted inside the n row, under the pfets. Each address device sits under
-its bit's two address tracks, 0.8 um from the next, and its gate contact is
-the X stub of its bit. Because the band is full of stubs there, the precharge
-and the keeper are contacted at their top ends, which limits their row to
-0.42 um. Source and drain strips carry licon and li1 only. They join on
-horizontal met1 lanes through mcons, and li1 columns carry LWL, NORB and NOR
-through the band. Note that the 0.8 um pitch gives NOR 1.56 um^2 of drain,
-about 0.56 um^2 more than the contacted pitch would.
-
-The ports are given below, with x from the cell's left edge at the default
-sizes. The address tracks are drawn by the decoder column, and the cell
-leaves their region free of met2. Each X stub is 0.66 um by 0.32 um of met1
-centred at y = 1.865 um across both tracks of its bit, so that the column
-picks a row's literal with one via1 at either track.
-``severn.layout.row_decoder.tracks`` and ``stub_y`` return these positions
-for any sizes.
 
 .. list-table::
    :header-rows: 1
@@ -719,33 +683,85 @@ Signal ports are labelled on their met2 line 0.16 um below the top edge.
 
    decoder_timing
 
+12. Row decoder
+===============
+
+The row decoder is one row of the clocked NOR local decoder, drawn at the
+bitcell's row height of 3.82 um so that 16 rows stack beside the two arrays
+and mirror about their rails as the bitcell rows do. VSS runs on met1 along
+the bottom edge and VDD along the top one, each 0.30 um inside the cell, over
+a p-tap strip and an n-tap strip that tie the wells. The n devices stand in a
+row above VSS and the p devices in one nwell below VDD, which runs to both
+sides and merges with the bitcells' nwell. The gate contacts of both rows
+share one band between them. LWL_L and LWL_R leave on met1 at the bitcell's
+word line, 0.44 um to 0.67 um from the VSS edge, at the left and the right
+side.
+
+From left to right the cell holds the left word-line driver, the inverter,
+the foot and the four address devices, and the right driver, which is the
+left one mirrored. Each driver's pfets share their first gates with its NORB
+nfets, and its release nfets are contacted inside the n row, under the pfets.
+Each address device sits under its bit's two address tracks, 0.8 um from the
+next, and its gate contact is the X stub of its bit. Because the band is full
+of stubs there, the p devices between the inverter and the right driver stand
+in a low row that is contacted at its top end, which limits it to 0.42 um. The
+row holds the foot precharge MPF, the precharge MPRE on the same diffusion
+and the keeper MKEEP on one of its own. Source and drain strips carry licon
+and li1 only. They join on horizontal met1 lanes through mcons, and li1
+columns carry LWL, NORB, NOR and FOOT through the band. Note that the 0.8 um
+pitch gives NOR 1.56 um^2 of drain, about 0.56 um^2 more than the contacted
+pitch would.
+
+MPF opens the low row, right of the inverter, and its VDD strip is the first
+strip of the precharge. FOOT rises to its drain on an li1 column from lane
+T0, in the gap between the inverter and the foot, where the band holds no
+gate contact. The column keeps li.3 and ct.2 from the foot's first strip, so
+the foot and the address devices stand at least 0.36 um right of it. The
+generator shifts them further in 10 nm steps over one period of the address
+strips (1.6 um) and keeps the narrowest cell. At the default sizes they stand
+0.52 um right of MPF's drain, which brings the NOR column from the drain of
+MA2 and MA3 directly under the keeper's drain strip, so the keeper needs no
+gap for it. PCH reaches the gates of MPF and MPRE on one met1 bar at their
+contacts.
+
+The ports are given below, with x from the cell's left edge at the default
+sizes. The address tracks are drawn by the decoder column, and the cell
+leaves their region free of met2. Each X stub is 0.66 um by 0.32 um of met1
+centred at y = 1.865 um across both tracks of its bit, so that the column
+picks a row's literal with one via1 at either track.
+``severn.layout.row_decoder.tracks`` and ``stub_y`` return these positions
+for any sizes.
+
+.. list-table::
+   :header-rows: 1
+
    * - port
      - layer
      - x (um)
      - tied to
    * - WLEN_L, WLEN_R
      - met2 track, full height
-     - 1.14, 10.26
+     - 1.14, 11.71
      - the drivers' pfet sources
    * - WLENB_L, WLENB_R
      - met2 track, full height
-     - 1.96, 9.44
+     - 1.96, 10.89
      - the release gates
    * - CLKF
      - met2 track, full height
-     - 4.60
+     - 5.32
      - the foot gates
    * - PCH
      - met2 track, full height
-     - 5.18
-     - the precharge gates
+     - 5.90
+     - the precharge and foot precharge gates
    * - A0, AB0 ... A3, AB3
      - met2 tracks of the column
-     - 5.58 to 8.38, 0.40 apart
+     - 6.30 to 9.10, 0.40 apart
      - X0 to X3 by one via1 a bit
    * - X0 to X3
      - met1 stub
-     - 5.45 to 6.11 for X0, then 0.80 apart
+     - 6.17 to 6.83 for X0, then 0.80 apart
      - the address gates
    * - LWL_L, LWL_R
      - met1 at the word line
@@ -772,32 +788,42 @@ devices. The default sizes split as shown below.
    * - MDPL, MDPR (driver pfets)
      - 3.0
      - 3 of 1.0
-   * - MINVP
-     - 1.68
-     - 2 of 0.84
    * - MFOOT
      - 2.0
      - 2 of 1.0
    * - MPRE
+     - 1.68
+     - 4 of 0.42
+   * - MRNL, MRNR (release nfets)
      - 0.84
      - 2 of 0.42
-   * - MA0 to MA3, MDNL, MDNR, MINVN, MRNL, MRNR, MKEEP
-     - 1.0, 1.0, 0.84, 0.42, 0.42
+   * - MA0 to MA3, MDNL, MDNR
+     - 1.0
+     - 1
+   * - MINVN, MINVP
+     - 0.84
+     - 1
+   * - MPF, MKEEP
+     - 0.42
      - 1
 
 The generator refuses an address device wider than the n row, a size that
 does not split into fingers of at least the device minimum on the 10 nm grid,
 and more driver or inverter nfet fingers than pfet fingers, whose gates they
-share. The cell is 11.40 um by 3.82 um (43.55 um^2) at the default sizes. In
-``signoff run signoff/sram16.toml --only drc,lvs,pex -v`` on this branch it
-passed both DRC engines, LVS with 22 devices and 14 ports, and extraction with
-17.53 fF of wiring (5.42 fF on NORB, 2.76 fF on NOR, 1.34 fF on each word
-line). ``tests/test_row_decoder.py`` places it between two bitcells in two
-rows mirrored about their VDD rail, with the address tracks and one via1 a
-bit and row, and the kit's KLayout deck finds nothing there. Magic's full
-rules found nothing in the same assembly. Eleven other sizings, among them
-four driver fingers, three foot fingers and a foot narrower than the address
-devices, passed DRC, LVS and extraction in a scratch configuration.
+share. The cell is 12.85 um by 3.82 um (49.09 um^2) at the default sizes,
+0.16 um wider than it was without MPF.
+
+The cell was signed off with ``signoff run --only drc,lvs,pex -j 2 -v`` on a
+configuration that includes ``signoff/sram16.limits.toml`` and lists this
+cell alone. It passed the KLayout and Magic DRC, LVS with 26 devices and 14
+ports, and extraction with 19.39 fF of wiring (5.10 fF on NORB, 2.72 fF on
+NOR, 2.21 fF on FOOT, 1.65 fF on each word line). ``tests/test_row_decoder.py``
+places it between two bitcells in two rows mirrored about their VDD rail,
+with the address tracks and one via1 a bit and row, and the kit's KLayout
+deck finds nothing there. Magic's full rules found nothing in the same
+assembly. Ten other sizings, among them two MPF fingers, four driver
+fingers, three foot fingers, a foot narrower than the address devices and
+two keeper fingers, passed DRC, LVS and extraction in the same way.
 
 .. figure:: pictures/row_decoder.png
    :width: 100%

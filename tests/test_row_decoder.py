@@ -105,18 +105,20 @@ def test_every_finger_is_a_device_on_its_nets(netlists):
     found = devices(netlists["row_decoder"])
     assert {name: nets for name, (nets, _, _) in found.items()} == {
         "xMPRE1": ["NOR", "PCH", "VDD", "VDD"], "xMPRE2": ["NOR", "PCH", "VDD", "VDD"],
-        "xMKEEP": ["NOR", "NORB", "VDD", "VDD"],
+        "xMPRE3": ["NOR", "PCH", "VDD", "VDD"], "xMPRE4": ["NOR", "PCH", "VDD", "VDD"],
+        "xMKEEP": ["NOR", "NORB", "VDD", "VDD"], "xMPF": ["FOOT", "PCH", "VDD", "VDD"],
         "xMA0": ["NOR", "X0", "FOOT", "VSS"], "xMA1": ["NOR", "X1", "FOOT", "VSS"],
         "xMA2": ["NOR", "X2", "FOOT", "VSS"], "xMA3": ["NOR", "X3", "FOOT", "VSS"],
         "xMFOOT1": ["FOOT", "CLKF", "VSS", "VSS"], "xMFOOT2": ["FOOT", "CLKF", "VSS", "VSS"],
-        "xMINVN": ["NORB", "NOR", "VSS", "VSS"],
-        "xMINVP1": ["NORB", "NOR", "VDD", "VDD"], "xMINVP2": ["NORB", "NOR", "VDD", "VDD"],
+        "xMINVN": ["NORB", "NOR", "VSS", "VSS"], "xMINVP": ["NORB", "NOR", "VDD", "VDD"],
         "xMDPL1": ["LWL_L", "NORB", "WLEN_L", "VDD"], "xMDPL2": ["LWL_L", "NORB", "WLEN_L", "VDD"],
         "xMDPL3": ["LWL_L", "NORB", "WLEN_L", "VDD"],
-        "xMDNL": ["LWL_L", "NORB", "VSS", "VSS"], "xMRNL": ["LWL_L", "WLENB_L", "VSS", "VSS"],
+        "xMDNL": ["LWL_L", "NORB", "VSS", "VSS"],
+        "xMRNL1": ["LWL_L", "WLENB_L", "VSS", "VSS"], "xMRNL2": ["LWL_L", "WLENB_L", "VSS", "VSS"],
         "xMDPR1": ["LWL_R", "NORB", "WLEN_R", "VDD"], "xMDPR2": ["LWL_R", "NORB", "WLEN_R", "VDD"],
         "xMDPR3": ["LWL_R", "NORB", "WLEN_R", "VDD"],
-        "xMDNR": ["LWL_R", "NORB", "VSS", "VSS"], "xMRNR": ["LWL_R", "WLENB_R", "VSS", "VSS"],
+        "xMDNR": ["LWL_R", "NORB", "VSS", "VSS"],
+        "xMRNR1": ["LWL_R", "WLENB_R", "VSS", "VSS"], "xMRNR2": ["LWL_R", "WLENB_R", "VSS", "VSS"],
     }
     assert all(nf == 1 for _, _, nf in found.values())
 
@@ -124,6 +126,7 @@ def test_every_finger_is_a_device_on_its_nets(netlists):
 @pytest.mark.parametrize("prefix, field", [
     ("xMPRE", "precharge_w"), ("xMFOOT", "foot_w"), ("xMINVP", "inverter_p_w"),
     ("xMDPL", "driver_p_w"), ("xMDPR", "driver_p_w"), ("xMKEEP", "keeper_w"), ("xMA0", "address_w"),
+    ("xMPF", "foot_precharge_w"), ("xMRNL", "release_n_w"),
 ])
 def test_fingers_add_up_to_the_parameter(netlists, prefix, field):
     found = devices(netlists["row_decoder"])
@@ -207,6 +210,55 @@ def test_every_port_is_labelled_on_its_metal(canvas):
         assert piece_under(canvas, layer, point) is not None
 
 
+# --------------------------------- devices ----------------------------------
+
+def connectivity(canvas):
+    """Nets of the drawn layers, with source and drain cut from the gates."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(canvas.layout, canvas.cell, []))
+    layers = {name: l2n.make_layer(canvas.index(name), name)
+              for name in ("diff", "poly", "licon1", "li1", "mcon", "met1", "via", "met2")}
+    strips = layers["diff"] - layers["poly"]
+    l2n.register(strips, "strips")
+    chain = [strips] + [layers[name] for name in ("licon1", "li1", "mcon", "met1", "via", "met2")]
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower)
+        l2n.connect(lower, upper)
+    l2n.connect(layers["poly"])
+    l2n.connect(layers["poly"], layers["licon1"])
+    l2n.connect(layers["met2"])
+    l2n.extract_netlist()
+    return l2n, strips, layers
+
+
+def test_every_finger_is_a_gate_in_the_layout(canvas, netlists):
+    gates = canvas.region("diff") & canvas.region("poly")
+    assert gates.count() == len(devices(netlists["row_decoder"]))
+
+
+def test_foot_precharge_ties_foot_to_vdd_on_pch(canvas):
+    """MPF's strips sit on the foot's drain and on the VDD rail, and its
+    gate on the PCH track."""
+    p, f = canvas.plan, canvas.plan.floor
+    l2n, strips, layers = connectivity(canvas)
+    low_y, n_y = (f.low[0] + f.low[1]) // 2, (f.n[0] + f.n[1]) // 2
+
+    def net(layer, x, y):
+        found = l2n.probe_net(layer, db.Point(x, y))
+        assert found is not None, (x, y)
+        return found.cluster_id
+
+    mpf = p.foot_precharge
+    drain = mpf.strips[mpf.nets.index("FOOT")]
+    source = mpf.strips[mpf.nets.index("VDD")]
+    foot_drain = p.foot.strips[p.foot.nets.index("FOOT")]
+    assert net(strips, drain, low_y) == net(strips, foot_drain, n_y)
+    assert net(strips, source, low_y) == net(layers["met1"], p.width // 2, ROW.height - RAIL // 2)
+    assert net(strips, drain, low_y) != net(strips, source, low_y)
+    pch = row_decoder.tracks(CELL)["PCH"]
+    assert net(layers["poly"], mpf.gates[0], low_y) == net(layers["met2"], pch, ROW.height // 2)
+    assert net(layers["poly"], mpf.gates[0], low_y) == net(layers["poly"], p.precharge.gates[0], low_y)
+
+
 # ---------------------------------- tracks ----------------------------------
 
 def test_fourteen_tracks_in_their_order():
@@ -271,6 +323,7 @@ def test_stubs_are_separate_and_hold_their_gate_contacts(canvas):
 @pytest.mark.parametrize("change", [
     dict(driver_p_w=4.0), dict(foot_w=3.0), dict(foot_w=1.5), dict(inverter_p_w=2.52, inverter_n_w=1.68),
     dict(driver_n_w=2.0), dict(release_n_w=0.84), dict(precharge_w=1.26), dict(address_w=0.84),
+    dict(foot_precharge_w=0.84),
 ])
 def test_other_sizes_draw_at_the_row_height(change):
     canvas = row_decoder.build("sized", RowDecoder(**change))

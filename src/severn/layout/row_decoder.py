@@ -43,6 +43,7 @@ N_PITCH      = gate_pitch(150)
 TRACK_PITCH  = M2_WIRE + rule("m2_space")
 BIT_PITCH    = 2 * TRACK_PITCH
 STUB_HALF    = TRACK_PITCH // 2 + M2_WIRE // 2             # stub past its bit's centre
+COLUMN_REACH = max(LI + rule("li_space"), LICON + rule("mcon_space"))    # column to a strip beside it
 
 
 # ---------------------------------- floor -----------------------------------
@@ -148,9 +149,11 @@ class Plan:
     inverter_n: Island
     foot: Island
     address: Island
+    foot_precharge: Island  # MPF, its last strip shared with the precharge
     precharge: Island
     keeper: Island
-    nor_column: int         # MA drain strip whose li1 rises to lane P0
+    foot_column: int        # x where FOOT rises from lane T0 to the foot precharge
+    nor_column: int         # MA drain strip whose li1 rises to lane P0 or a low NOR strip
     keeper_drop: int        # x where NORB drops from the keeper's contacts to P0
     crossing: int           # x where NORB rises from lane T1 to lane P0
     tracks: dict
@@ -189,39 +192,83 @@ def plan(cell: params.RowDecoder):
     inverter_n = island(start, COLUMN_PITCH, n_f.count, n_f.w, (n_top - n_f.w, n_top),
                         lambda j: ("NORB", "VSS")[j % 2])
 
-    # foot and address devices: one diffusion where their widths agree
     foot_f, address_f = split["MFOOT"], split["MA0"]
     if address_f.count > 1:
         raise ValueError(f"address_w = {cell.address_w} um is wider than the n row's "
                          f"{nets.DECODER_ROWS['n'] / 1000} um; each address device is one finger")
-    shared = foot_f.w == address_f.w
-    foot_start = inverter_n.right + DIFF_SPACE + DIFF_END
-    foot_start = max(foot_start, inverter_p.gates[-1] + head_gap(p_l, n_l) - N_PITCH // 2)
-    foot = island(foot_start, N_PITCH, foot_f.count, foot_f.w, (n_top - foot_f.w, n_top),
+    foot_least = max(inverter_n.right + DIFF_SPACE + DIFF_END,
+                     inverter_p.gates[-1] + head_gap(p_l, n_l) - N_PITCH // 2)
+    low_start = inverter_p.right + DIFF_SPACE + DIFF_END
+
+    # MPF opens the low row, so that FOOT rises to it on an li1 column right of
+    # the inverter, where the band holds no gate contact. The foot and address
+    # devices shift right to clear that column, and across one period of the
+    # address strips' nets to find where the NOR column suits the low row best.
+    first_foot = low_start + COLUMN_PITCH * (1 - split["MPF"].count % 2)
+    shift = max(0, first_foot + COLUMN_REACH - foot_least)
+    best = None
+    for foot_start in range(foot_least + shift, foot_least + shift + 2 * BIT_PITCH, 10):
+        foot, address = address_row(foot_start, foot_f, address_f, n_top)
+        for column in address.strips[1::2]:
+            foot_precharge, precharge, keeper = low_row(low_start, column, split, cell, f.low)
+            foot_column = foot_precharge.strips[foot_precharge.nets.index("FOOT")]
+            if foot.strips[0] - foot_column < COLUMN_REACH:
+                continue
+            found = arranged(f, cell, up, down, release, inverter_p, inverter_n, foot, address,
+                             foot_precharge, precharge, keeper, foot_column, column)
+            if best is None or found.width < best.width:
+                best = found
+    if best is None:
+        raise ValueError("no placement of the foot keeps FOOT's column clear of it")
+    check(best)
+    return best
+
+
+def address_row(start, foot_f, address_f, n_top):
+    """Foot and address devices, one diffusion where their widths agree."""
+    foot = island(start, N_PITCH, foot_f.count, foot_f.w, (n_top - foot_f.w, n_top),
                   lambda j: ("FOOT", "VSS")[(foot_f.count - j) % 2])
-    address_start = foot.strips[-1] if shared else foot.right + DIFF_SPACE + DIFF_END
+    address_start = foot.strips[-1] if foot_f.w == address_f.w else foot.right + DIFF_SPACE + DIFF_END
     address = island(address_start, BIT_PITCH, params.ROW_BITS, address_f.w,
                      (n_top - address_f.w, n_top), lambda j: ("FOOT", "NOR")[j % 2])
+    return foot, address
 
-    # low p row: precharge, then the keeper, each strip clear of the NOR column
-    pre_f, keeper_f = split["MPRE"], split["MKEEP"]
+
+def low_row(start, column, split, cell, y):
+    """Foot precharge and precharge on one diffusion, then the keeper, each
+    strip clear of the NOR column or standing on it as a NOR strip."""
+    foot_f, pre_f, keeper_f = split["MPF"], split["MPRE"], split["MKEEP"]
     keeper_pitch = max(COLUMN_PITCH, gate_pitch(params.to_nm(cell.keeper_l, "l")))
-    best = None
-    for column in address.strips[1::2]:
-        pre_start = clear(inverter_p.right + DIFF_SPACE + DIFF_END, COLUMN_PITCH, pre_f.count, column)
-        precharge = island(pre_start, COLUMN_PITCH, pre_f.count, pre_f.w, f.low, lambda j: ("VDD", "NOR")[j % 2])
-        keeper_start = clear(precharge.right + DIFF_SPACE + DIFF_END, keeper_pitch, keeper_f.count, column)
-        keeper = island(keeper_start, keeper_pitch, keeper_f.count, keeper_f.w, f.low,
-                        lambda j: ("NOR", "VDD")[j % 2])
-        if best is None or keeper.right < best[2].right:
-            best = (column, precharge, keeper)
-    nor_column, precharge, keeper = best
 
-    # NORB reaches the keeper's gate contacts from lane P0, right of the NOR lane
+    def foot_net(j):
+        return ("VDD", "FOOT")[(foot_f.count - j) % 2]
+
+    def pre_net(j):
+        return ("VDD", "NOR")[j % 2]
+
+    def keeper_net(j):
+        return ("NOR", "VDD")[j % 2]
+
+    strip_nets = [foot_net(j) for j in range(foot_f.count)] + [pre_net(j) for j in range(pre_f.count + 1)]
+    start = clear(start, COLUMN_PITCH, strip_nets, column)
+    foot_precharge = island(start, COLUMN_PITCH, foot_f.count, foot_f.w, y, foot_net)
+    precharge = island(foot_precharge.strips[-1], COLUMN_PITCH, pre_f.count, pre_f.w, y, pre_net)
+    keeper_start = clear(precharge.right + DIFF_SPACE + DIFF_END, keeper_pitch,
+                         [keeper_net(j) for j in range(keeper_f.count + 1)], column)
+    keeper = island(keeper_start, keeper_pitch, keeper_f.count, keeper_f.w, y, keeper_net)
+    return foot_precharge, precharge, keeper
+
+
+def arranged(f, cell, up, down, release, inverter_p, inverter_n, foot, address,
+             foot_precharge, precharge, keeper, foot_column, nor_column):
+    """The plan of one placement of the middle, with the width it needs."""
+    n_l, p_l = params.to_nm(cell.n_l, "n_l"), params.to_nm(cell.p_l, "p_l")
+
+    # NORB reaches the keeper's gate contacts and lane P0 right of the NOR lane
     nor_right = max([nor_column] + [x for x, n in zip(precharge.strips + keeper.strips,
                                                        precharge.nets + keeper.nets) if n == "NOR"]) + LANE_END
     keeper_drop = max(keeper.gates[-1], nor_right + M1_SPACE + LANE_END)
-    crossing = address.gates[-1] + STUB_HALF + M1_SPACE + LANE_END
+    crossing = max(address.gates[-1] + STUB_HALF, nor_right) + M1_SPACE + LANE_END
 
     # tracks of the left half; the right driver's are their mirror images
     tracks = {"WLEN_L": up.strips[1], "WLENB_L": release.gates[0], "CLKF": foot.gates[0]}
@@ -246,10 +293,8 @@ def plan(cell: params.RowDecoder):
     )
     width += (-width) % 10
     tracks["WLENB_R"], tracks["WLEN_R"] = width - tracks["WLENB_L"], width - tracks["WLEN_L"]
-    found = Plan(width, f, up, down, release, inverter_p, inverter_n, foot, address, precharge, keeper,
-                 nor_column, keeper_drop, crossing, tracks)
-    check(found)
-    return found
+    return Plan(width, f, up, down, release, inverter_p, inverter_n, foot, address, foot_precharge,
+                precharge, keeper, foot_column, nor_column, keeper_drop, crossing, tracks)
 
 
 def check(p: Plan):
@@ -260,10 +305,11 @@ def check(p: Plan):
         raise ValueError(f"tracks closer than the {TRACK_PITCH} nm met2 pitch: {p.tracks}")
     if p.foot.gates[-1] + PAD // 2 + M1_SPACE > p.address.gates[0] - STUB_HALF:
         raise ValueError("the CLKF contacts come within m1.2 of X0's stub")
-    pch_bar = max([p.tracks["PCH"]] + p.precharge.gates) + PAD // 2
+    pch_gates = p.foot_precharge.gates + p.precharge.gates
+    pch_bar = max([p.tracks["PCH"]] + pch_gates) + PAD // 2
     if pch_bar + M1_SPACE > p.keeper.gates[0] - PAD // 2:
         raise ValueError("the PCH bar comes within m1.2 of the keeper's gate contacts")
-    if min([p.tracks["PCH"]] + p.precharge.gates) - PAD // 2 < p.up.strips[-1] + LANE_END + M1_SPACE:
+    if min([p.tracks["PCH"]] + pch_gates) - PAD // 2 < p.up.strips[-1] + LANE_END + M1_SPACE:
         raise ValueError("the PCH bar reaches the left driver's lanes")
 
 
@@ -275,12 +321,14 @@ def head_gap(l_left, l_right):
     return gap + (-gap) % 10
 
 
-def clear(start, pitch, count, column):
-    """Least start from start on, 10 nm steps, at which no strip of the row
-    comes near the NOR column: li.3 between their li1, ct.2 between their
-    mcons on lane P0."""
-    reach = max(LI + rule("li_space"), LICON + rule("mcon_space"))
-    while any(abs(start + pitch * j - column) < reach for j in range(count + 1)):
+def clear(start, pitch, strip_nets, column):
+    """Least start from start on, 10 nm steps, at which every strip of the
+    row either keeps clear of the NOR column (li.3 between their li1, ct.2
+    between their mcons on lane P0) or is a NOR strip on it."""
+    def fits(x, net):
+        return abs(x - column) >= COLUMN_REACH or (x == column and net == "NOR")
+
+    while not all(fits(start + pitch * j, net) for j, net in enumerate(strip_nets)):
         start += 10
     return start
 
@@ -495,13 +543,14 @@ def driver(pen, p: Plan, cell):
 # --------------------------------- middle -----------------------------------
 
 def middle(pen, p: Plan, cell):
-    """Inverter, foot, address devices, precharge and keeper, with the lanes
-    that join them to each other and to both drivers."""
+    """Inverter, foot, address devices, foot precharge, precharge and keeper,
+    with the lanes that join them to each other and to both drivers."""
     f = p.floor
     n_l, p_l = params.to_nm(cell.n_l, "n_l"), params.to_nm(cell.p_l, "p_l")
     keeper_l = params.to_nm(cell.keeper_l, "keeper_l")
     ip, inn, foot, address = p.inverter_p, p.inverter_n, p.foot, p.address
-    precharge, keeper = p.precharge, p.keeper
+    foot_precharge, precharge, keeper = p.foot_precharge, p.precharge, p.keeper
+    pch_gates = foot_precharge.gates + precharge.gates
     width = p.width
 
     # diffusions
@@ -509,7 +558,7 @@ def middle(pen, p: Plan, cell):
     diffusion(pen, inn.left, inn.right, inn.y)
     diffusion(pen, foot.left, foot.right, foot.y)
     diffusion(pen, address.left, address.right, address.y)
-    diffusion(pen, precharge.left, precharge.right, precharge.y, cell.p_device, precharge.gates, p_l)
+    diffusion(pen, foot_precharge.left, precharge.right, precharge.y, cell.p_device, pch_gates, p_l)
     diffusion(pen, keeper.left, keeper.right, keeper.y, cell.keeper_device, keeper.gates, keeper_l)
 
     # inverter strips: NORB on lanes P0 and T1, VDD and VSS on the taps
@@ -546,17 +595,30 @@ def middle(pen, p: Plan, cell):
             else:
                 to_vss(pen, f, x, reach[0])
     column(pen, p.nor_column, landing_y(f, "T2"), landing_y(f, "P0"))
-    landing(pen, p.nor_column, landing_y(f, "P0"))
+    low_nor = [x for row in (precharge, keeper) for x, n in zip(row.strips, row.nets) if n == "NOR"]
+    if p.nor_column not in low_nor:
+        landing(pen, p.nor_column, landing_y(f, "P0"))
 
-    # low p row: NOR on lane P0, VDD on the n-tap
-    for row in (precharge, keeper):
+    # low p row: NOR and the further FOOT strips on lane P0, VDD on the n-tap
+    foot_low = [x for x, n in zip(foot_precharge.strips, foot_precharge.nets) if n == "FOOT"]
+    drawn = set()
+    for row in (foot_precharge, precharge, keeper):
         for x, net in zip(row.strips, row.nets):
+            if x in drawn:
+                continue
+            drawn.add(x)
             reach = strip(pen, f, x, row.y)
-            if net == "NOR":
+            if net == "NOR" or (net == "FOOT" and len(foot_low) > 1):
                 landing(pen, x, landing_y(f, "P0"))
+                column(pen, x, landing_y(f, "P0"), reach[0])
+            elif net == "FOOT":
                 column(pen, x, landing_y(f, "P0"), reach[0])
             else:
                 to_vdd(pen, f, x, reach[1])
+
+    # FOOT column: from lane T0 beside the foot, through the band, to the foot precharge
+    landing(pen, p.foot_column, landing_y(f, "T0"))
+    column(pen, p.foot_column, landing_y(f, "T0"), landing_y(f, "P0"))
 
     # inverter gates: NOR from lane T2
     for j, x in enumerate(ip.gates):
@@ -585,26 +647,27 @@ def middle(pen, p: Plan, cell):
     pen.box("npc", min(heads + drivers) - NPC, f.band - NPC, max(heads + drivers) + NPC, f.band + NPC)
 
     # low row gates: contacts on top, PCH bar to its track
-    for row, l in ((precharge, p_l), (keeper, keeper_l)):
-        for x in row.gates:
-            gate(pen, x, l, row.y[0] - CAP, f.top_head)
+    for gates, l in ((pch_gates, p_l), (keeper.gates, keeper_l)):
+        for x in gates:
+            gate(pen, x, l, f.low[0] - CAP, f.top_head)
             bottom, top = head(pen, x, f.top_head, l, 1)
-        pen.box("npc", row.gates[0] - NPC, f.top_head - NPC, row.gates[-1] + NPC, f.top_head + NPC)
+        pen.box("npc", gates[0] - NPC, f.top_head - NPC, gates[-1] + NPC, f.top_head + NPC)
     pch = p.tracks["PCH"]
-    pen.box("met1", min([pch] + precharge.gates) - PAD // 2, bottom, max([pch] + precharge.gates) + PAD // 2, top)
+    pen.box("met1", min([pch] + pch_gates) - PAD // 2, bottom, max([pch] + pch_gates) + PAD // 2, top)
     via(pen, pch, (bottom + top) // 2)
     pen.box("met1", keeper.gates[0] - PAD // 2, bottom, p.keeper_drop + PAD // 2, top)
     wire(pen, p.keeper_drop, f.lanes["P0"][1], bottom)
 
-    # lanes: FOOT on T0, NORB on T1 and P0, NOR on T2 and P0
+    # lanes: FOOT on T0 and P0, NORB on T1 and P0, NOR on T2 and P0
     foot_x = [x for row in (foot, address) for x, n in zip(row.strips, row.nets) if n == "FOOT"]
-    lane(pen, f, "T0", min(foot_x), max(foot_x))
+    lane(pen, f, "T0", p.foot_column, max(foot_x))
+    if len(foot_low) > 1:
+        lane(pen, f, "P0", min(foot_low), max(foot_low))
     lane(pen, f, "T1", inn.strips[0], p.crossing)
     nor_x = [x for x, n in zip(address.strips, address.nets) if n == "NOR"]
     lane(pen, f, "T2", ip.gates[0], max(nor_x))
     norb_x = [x for x, n in zip(ip.strips, ip.nets) if n == "NORB"]
     lane(pen, f, "P0", p.up.gates[-1], max(norb_x))
-    low_nor = [x for row in (precharge, keeper) for x, n in zip(row.strips, row.nets) if n == "NOR"]
     lane(pen, f, "P0", min(low_nor + [p.nor_column]), max(low_nor + [p.nor_column]))
     lane(pen, f, "P0", min(p.keeper_drop, p.crossing), width - p.up.gates[-1])
     wire(pen, p.crossing, f.lanes["T1"][0], f.lanes["P0"][1])
