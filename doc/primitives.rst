@@ -603,9 +603,9 @@ pitch.
 
 The two cells are given below. Width and height are the bounding box, implants
 and wells included. The area and the extracted wiring are the figures of
-``signoff run signoff/sram16.toml --only drc,lvs,pex``, in which both cells,
-with every other listed cell, passed the KLayout and Magic DRC, LVS with pins
-and sizes, and extraction.
+``signoff run`` with the drc, lvs and pex groups on the decoder cells at commit
+f7a716b, in which both cells passed the KLayout and Magic DRC, LVS
+with pins and sizes, and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -621,19 +621,19 @@ and sizes, and extraction.
    * - address_latch
      - 1
      - 6
-     - 18
+     - 34
      - 4
-     - 16.65 x 6.07
-     - 101.07
-     - 27.37
+     - 25.61 x 6.07
+     - 155.45
+     - 43.51
    * - decoder_timing
-     - 2 (I0 to NP, then IP to IER)
-     - 15
-     - 69
-     - 7
-     - 24.97 x 11.60
-     - 289.65
-     - 87.56
+     - 2
+     - 14
+     - 122
+     - 10
+     - 39.05 x 12.80
+     - 499.84
+     - 159.11
 
 The ports are at the positions below, in um from the centre of the lower VSS
 rail at the first strip, so that each bounding box starts at (-0.325, -0.27).
@@ -650,27 +650,27 @@ Signal ports are labelled on their met2 line 0.16 um below the top edge.
    * - address_latch
      - CK, D, Q, QB
      - met2
-     - 0.64, 3.52, 12.80, 14.72
+     - 0.64, 5.12, 20.48, 23.04
      - 5.64
    * - address_latch
      - VSS, VDD
      - met1
-     - 8.00
+     - 12.48
      - 0.00, 3.82
    * - decoder_timing
-     - PCH, CLKF, CLK, WLENB_L, SEL_L, WLEN_L
+     - SEL_L, CLKF, CLK, WLENB_R, WLEN_R, SEL_R
      - met2
-     - 1.28, 4.48, 5.12, 6.40, 8.32, 9.60
-     - 11.17
+     - 1.28, 6.40, 7.04, 8.32, 14.08, 17.28
+     - 12.37
    * - decoder_timing
-     - WLENB_R, SEL_R, WLEN_R
+     - WLEN_L, WLENB_L, PCH, LCK
      - met2
-     - 14.72, 16.64, 17.92
-     - 11.17
+     - 23.68, 25.60, 27.52, 33.92
+     - 12.37
    * - decoder_timing
      - VSS, VDD
      - met1
-     - 12.16
+     - 19.20
      - 0.00, 3.82
 
 .. figure:: pictures/address_latch.png
