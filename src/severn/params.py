@@ -533,6 +533,10 @@ MODULES = {
 }
 
 
+# cells with a netlist and no signed-off layout yet, each on signoff/pending
+SCHEMATIC_ONLY = ("decoder_column",)
+
+
 # primitives, each drawn inside its own guard ring
 RINGED = (MatchedPair, CrossCoupledPair, CurrentMirror, WithDummyRows, GuardRing)
 

@@ -4,6 +4,7 @@
 
 import sys
 
+from severn import params
 from severn.cli import write_views
 from severn.layout import build
 
@@ -13,4 +14,4 @@ def write(name, path):
 
 
 if __name__ == "__main__":
-    sys.exit(write_views(sys.argv, "severn.layout", ".gds", write))
+    sys.exit(write_views(sys.argv, "severn.layout", ".gds", write, params.SCHEMATIC_ONLY))
