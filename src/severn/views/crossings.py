@@ -84,10 +84,11 @@ the larger distance of BL or BLB below VDD, 1 ns after PCHB falls.
               Row("nor_restore", "NOR node restore", 1)),
         heading="""\
 The decoder bench (``decoder``) was run by ``{command}`` at the same corners,
-on the extracted decoder column with 8 extracted bitcells' load and a met1
-wire on every local word line, as ``doc/decoder_bench.rst`` describes. Each
-run addresses all 32 words at a 4 ns cycle. The word-line wire is a kit
-resistor, so the res and cap corners move the figures.
+on the decoder column's netlist, whose layout is not signed off yet, with the
+load of 8 extracted bitcells and a met1 wire on every local word line, as
+``doc/decoder_bench.rst`` describes. Each run addresses all 32 words at a 4 ns
+cycle. The word-line wire is a kit resistor, so the res and cap corners move
+the figures.
 """),
 )
 
