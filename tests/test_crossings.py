@@ -10,21 +10,13 @@ from severn.views import crossings
 
 ROOT = Path(__file__).resolve().parents[1]
 
-MARGINS, WRITE, DECODER = crossings.SECTIONS
+MARGINS, WRITE = crossings.SECTIONS
 
 LIMITS = {"hold_snm": crossings.Limit("min", 350, "mV"),
           "read_snm": crossings.Limit("min", 200, "mV"),
           "write_trip": crossings.Limit("min", 150, "mV"),
           "write_time": crossings.Limit("max", 0.5, "ns"),
-          "bitline_restore": crossings.Limit("max", 10, "mV"),
-          "lwl_glitch": crossings.Limit("max", 120, "mV"),
-          "decode_errors": crossings.Limit("max", 0, "cycles"),
-          "wl_width": crossings.Limit("min", 1.0, "ns"),
-          "wlen_margin": crossings.Limit("min", 0.2, "ns"),
-          "nor_restore": crossings.Limit("max", 10, "mV")}
-
-DECODER_FIGURES = "".join(f"{name},one,0\n" for name in
-                          ("lwl_glitch", "decode_errors", "wl_width", "wlen_margin", "nor_restore"))
+          "bitline_restore": crossings.Limit("max", 10, "mV")}
 
 CONFIG = """\
 [[corner]]
@@ -107,16 +99,14 @@ def test_values_without_a_section_figure_fail(tmp_path):
     margins.write_text("row,where,value\nhold_snm,one,400\nread_snm,one,300\nwrite_trip,one,200\n")
     write = tmp_path / "write.csv"
     write.write_text("row,where,value\nwrite_time,one,0.3\n")
-    decoder = tmp_path / "decoder.csv"
-    decoder.write_text("row,where,value\n" + DECODER_FIGURES)
     with pytest.raises(crossings.Missing, match="holds no bitline_restore at one$"):
-        crossings.figures([margins, write, decoder], ["one"])
+        crossings.figures([margins, write], ["one"])
 
 
 def test_sections_read_from_one_merged_file(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value\nhold_snm,one,400\nread_snm,one,300\nwrite_trip,one,200\n"
-                      "write_time,one,0.3\nbitline_restore,one,0.5\n" + DECODER_FIGURES)
+                      "write_time,one,0.3\nbitline_restore,one,0.5\n")
     assert crossings.figures([values], ["one"])["bitline_restore", "one"] == 0.5
 
 
@@ -161,12 +151,10 @@ def test_the_project_config_gives_every_section_its_limits(monkeypatch):
 
 def test_every_section_is_numbered_with_its_table():
     corners = [corner("one"), corner("two")]
-    figures = {**measured(MARGINS, 400.0, 400.0), **measured(WRITE, 0.3, 0.3),
-               **measured(DECODER, 1.0, 1.0)}
+    figures = {**measured(MARGINS, 400.0, 400.0), **measured(WRITE, 0.3, 0.3)}
     text = crossings.document(corners, figures, LIMITS)
     assert "1. Bitcell margins\n==================\n" in text
     assert "2. Column write\n===============\n" in text
-    assert "3. Decoder\n==========\n" in text
     assert "The figures of every corner are given below, in mV." in text
     assert "     - write time (ns)\n     - bitline restore (mV)\n" in text
 
@@ -179,9 +167,3 @@ def test_main_writes_nothing_without_a_values_file(tmp_path, monkeypatch, capsys
     assert status == 1
     assert not out.exists()
     assert "run signoff sim first" in capsys.readouterr().err
-
-
-def test_one_decode_error_misses_a_limit_of_none():
-    figures = measured(DECODER, 0.0, 1.0)
-    text = summary(DECODER, figures)
-    assert "The greatest number of decode errors is 1 cycles, at ``two``, which misses" in text

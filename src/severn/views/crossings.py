@@ -74,22 +74,6 @@ the larger distance of BL or BLB below VDD, 1 ns after PCHB falls.
         passives="The write driver, the precharge and the bitcell hold no resistor or "
                  "capacitor of the kit, and their extracted wiring capacitance does not "
                  "change with the res and cap corners."),
-    Section(
-        bench="decoder",
-        title="Decoder",
-        rows=(Row("lwl_glitch", "unselected word line", 1),
-              Row("decode_errors", "number of decode errors", 0),
-              Row("wl_width", "word-line pulse", 3),
-              Row("wlen_margin", "enable margin", 3),
-              Row("nor_restore", "NOR node restore", 1)),
-        heading="""\
-The decoder bench (``decoder``) was run by ``{command}`` at the same corners,
-on the decoder column's netlist, whose layout is not signed off yet, with the
-load of 8 extracted bitcells and a met1 wire on every local word line, as
-``doc/decoder_bench.rst`` describes. Each run addresses all 32 words at a 4 ns
-cycle. The word-line wire is a kit resistor, so the res and cap corners move
-the figures.
-"""),
 )
 
 TITLE = """\

@@ -20,7 +20,7 @@ Two commands are used:
 them off. `.ci/run` runs `make test` on a clean checkout and prints the open
 items. `make pictures` renders every signed-off cell to `doc/pictures/` with
 KLayout, for the primitive catalogue. `make crossings` runs the bitcell
-margins, write and decoder benches at the corner crossings that CI does not
+margins and write benches at the corner crossings that CI does not
 reach and writes `doc/crossings.rst`, a section for each bench. It is not part
 of CI.
 
@@ -49,7 +49,7 @@ items, `signoff/pending`, which CI prints at the end of every run.
 | `src/severn/layout/` | finger-row drawer (`mos.py`), guard ring, matched pair, cross-coupled pair, current mirror, dummy rows, the column cells (bitcell and its arrays, precharge, write driver), and the row decoder, and the logic rows of the address latch and the decoder timing cell (`logic.py`) |
 | `src/severn/schematic/` | Hdl21 generators |
 | `src/severn/checks/` | own checks and measurements: capacitance balance, the butterfly's noise margins, the bitcell's storage nets and write trip, the ngspice raw reader, the junction hand count, and the decoder's traced nets and word-line figures |
-| `benches/` | command benches that signoff runs at every corner on the extracted netlists (the decoder column on its netlist until its layout is signed off): bitcell margins, the column write and the decoder column, each a Python generator beside its plain ngspice deck |
+| `benches/` | command benches that signoff runs at every corner on the extracted netlists: bitcell margins and the column write, each a Python generator beside its plain ngspice deck, and the decoder bench, whose rows are not in the configuration yet |
 | `src/severn/views/` | pictures of the built cells for the documents (`make pictures`), the crossings document (`make crossings`) and the decoder's timing diagram |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere |
