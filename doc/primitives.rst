@@ -560,3 +560,272 @@ figures of a ``signoff run`` of the drawn cells at commit 3c49912.
    :width: 60%
 
    write_driver
+
+11. Logic cells
+===============
+
+The address latch and the decoder timing cell are drawn by one generator,
+``severn.layout.logic``, from the gate lists of ``severn.plan``
+(``latch_gates`` and ``timing_gates``), which also give their netlists. A gate
+list may hold inverters, NAND2, NOR2 and clocked inverters of any size, so a
+change of stage count or widths needs no new layout code.
+
+Gates are placed left to right in the order of the list, in rows of the
+bitcell's 3.82 um pitch between the centres of a VSS rail below and a VDD rail
+above. Each rail is 0.48 um of met1 over a tap strip that ties its well. The n
+diffusions hang from one top edge and the p diffusions stand on one bottom
+edge, so every gate's poly runs from the n device to the p device through a
+single row of contacted heads between them. A device wider than 1.0 um (n) or
+1.25 um (p) is split into the fewest equal fingers on the 10 nm grid, and each
+finger is also a device of its own in the netlist, for the reason given for
+the precharge in section 10. The 6.0 um pull-ups of the timing cell's buffers
+are five fingers of 1.2 um.
+
+Strips lie on a 0.64 um pitch, so that a met2 riser and its via fit on every
+strip. The inputs of a gate are joined on met1 bars over their heads, and
+every strip of a routed net rises on met2 into a channel beside the row, where
+one horizontal met1 track for each net joins the risers at a 0.40 um track
+pitch. A series stack of several fingers repeats its inner node, which is then
+joined in the channel like any other net. A NAND2 or NOR2 keeps a free slot at
+each end for its input vias, and a clocked inverter draws its n and p halves
+side by side.
+
+A cell wider than 40 um is folded into two rows that face one channel, the
+upper row mirrored so that its p devices are next to the channel. Where a
+riser of the lower row meets one of the upper row, the lower net's track is
+placed below the upper net's. The rails of the two rows are joined by met2
+straps at the left end of the cell. Every signal port leaves on met2 up to the
+cell's top edge, so that the decoder column above can continue it, and a port
+of the lower row crosses the upper row in a column where it holds no met2. The
+rails are labelled on the lower row's met1. The decoder's cells stand beside
+the array, so ``tests/test_pitch.py`` does not hold them to the 5.0 um column
+pitch.
+
+The two cells are given below. Width and height are the bounding box, implants
+and wells included. The area and the extracted wiring are the figures of
+``signoff run`` with the drc, lvs and pex groups on the decoder cells at commit
+f7a716b, in which both cells passed the KLayout and Magic DRC, LVS
+with pins and sizes, and extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - rows
+     - gates
+     - devices
+     - tracks
+     - width x height (um)
+     - area (um^2)
+     - wiring (fF)
+   * - address_latch
+     - 1
+     - 6
+     - 34
+     - 4
+     - 25.61 x 6.07
+     - 155.45
+     - 43.51
+   * - decoder_timing
+     - 2
+     - 14
+     - 122
+     - 10
+     - 39.05 x 12.80
+     - 499.84
+     - 159.11
+
+The ports are at the positions below, in um from the centre of the lower VSS
+rail at the first strip, so that each bounding box starts at (-0.325, -0.27).
+Signal ports are labelled on their met2 line 0.16 um below the top edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - port
+     - layer
+     - x (um)
+     - y (um)
+   * - address_latch
+     - CK, D, Q, QB
+     - met2
+     - 0.64, 5.12, 20.48, 23.04
+     - 5.64
+   * - address_latch
+     - VSS, VDD
+     - met1
+     - 12.48
+     - 0.00, 3.82
+   * - decoder_timing
+     - SEL_L, CLKF, CLK, WLENB_R, WLEN_R, SEL_R
+     - met2
+     - 1.28, 6.40, 7.04, 8.32, 14.08, 17.28
+     - 12.37
+   * - decoder_timing
+     - WLEN_L, WLENB_L, PCH, LCK
+     - met2
+     - 23.68, 25.60, 27.52, 33.92
+     - 12.37
+   * - decoder_timing
+     - VSS, VDD
+     - met1
+     - 19.20
+     - 0.00, 3.82
+
+.. figure:: pictures/address_latch.png
+   :width: 80%
+
+   address_latch
+
+.. figure:: pictures/decoder_timing.png
+   :width: 100%
+
+   decoder_timing
+
+12. Row decoder
+===============
+
+The row decoder is one row of the clocked NOR local decoder, drawn at the
+bitcell's row height of 3.82 um so that 16 rows stack beside the two arrays
+and mirror about their rails as the bitcell rows do. VSS runs on met1 along
+the bottom edge and VDD along the top one, each 0.30 um inside the cell, over
+a p-tap strip and an n-tap strip that tie the wells. The n devices stand in a
+row above VSS and the p devices in one nwell below VDD, which runs to both
+sides and merges with the bitcells' nwell. The gate contacts of both rows
+share one band between them. LWL_L and LWL_R leave on met1 at the bitcell's
+word line, 0.44 um to 0.67 um from the VSS edge, at the left and the right
+side.
+
+From left to right the cell holds the left word-line driver, the inverter,
+the foot and the four address devices, and the right driver, which is the
+left one mirrored. Each driver's pfets share their first gates with its NORB
+nfets, and its release nfets are contacted inside the n row, under the pfets.
+Each address device sits under its bit's two address tracks, 0.8 um from the
+next, and its gate contact is the X stub of its bit. Because the band is full
+of stubs there, the p devices between the inverter and the right driver stand
+in a low row that is contacted at its top end, which limits it to 0.42 um. The
+row holds the foot precharge MPF, the precharge MPRE on the same diffusion
+and the keeper MKEEP on one of its own. Source and drain strips carry licon
+and li1 only. They join on horizontal met1 lanes through mcons, and li1
+columns carry LWL, NORB, NOR and FOOT through the band. Note that the 0.8 um
+pitch gives NOR 1.56 um^2 of drain, about 0.56 um^2 more than the contacted
+pitch would.
+
+MPF opens the low row, right of the inverter, and its VDD strip is the first
+strip of the precharge. FOOT rises to its drain on an li1 column from lane
+T0, in the gap between the inverter and the foot, where the band holds no
+gate contact. The column keeps li.3 and ct.2 from the foot's first strip, so
+the foot and the address devices stand at least 0.36 um right of it. The
+generator shifts them further in 10 nm steps over one period of the address
+strips (1.6 um) and keeps the narrowest cell. At the default sizes they stand
+0.52 um right of MPF's drain, which brings the NOR column from the drain of
+MA2 and MA3 directly under the keeper's drain strip, so the keeper needs no
+gap for it. PCH reaches the gates of MPF and MPRE on one met1 bar at their
+contacts.
+
+The ports are given below, with x from the cell's left edge at the default
+sizes. The address tracks are drawn by the decoder column, and the cell
+leaves their region free of met2. Each X stub is 0.66 um by 0.32 um of met1
+centred at y = 1.865 um across both tracks of its bit, so that the column
+picks a row's literal with one via1 at either track.
+``severn.layout.row_decoder.tracks`` and ``stub_y`` return these positions
+for any sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - x (um)
+     - tied to
+   * - WLEN_L, WLEN_R
+     - met2 track, full height
+     - 1.14, 11.71
+     - the drivers' pfet sources
+   * - WLENB_L, WLENB_R
+     - met2 track, full height
+     - 1.96, 10.89
+     - the release gates
+   * - CLKF
+     - met2 track, full height
+     - 5.32
+     - the foot gates
+   * - PCH
+     - met2 track, full height
+     - 5.90
+     - the precharge and foot precharge gates
+   * - A0, AB0 ... A3, AB3
+     - met2 tracks of the column
+     - 6.30 to 9.10, 0.40 apart
+     - X0 to X3 by one via1 a bit
+   * - X0 to X3
+     - met1 stub
+     - 6.17 to 6.83 for X0, then 0.80 apart
+     - the address gates
+   * - LWL_L, LWL_R
+     - met1 at the word line
+     - left and right edge
+     - the drivers' drains
+   * - VSS, VDD
+     - met1 rail on the edge
+     - full width
+     - the taps and sources
+
+Each device is split into the fewest equal fingers that its row holds, and
+each finger is a device of its own in both views
+(``severn.plan.decoder_fingers``), because ngspice bins an nf > 1 device on
+its total width. The rows allow fingers of up to 1.0 um in the n row,
+1.03 um in the p row, 0.42 um in the low p row and 0.45 um for the release
+devices. The default sizes split as shown below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W (um)
+     - fingers
+   * - MDPL, MDPR (driver pfets)
+     - 3.0
+     - 3 of 1.0
+   * - MFOOT
+     - 2.0
+     - 2 of 1.0
+   * - MPRE
+     - 1.68
+     - 4 of 0.42
+   * - MRNL, MRNR (release nfets)
+     - 0.84
+     - 2 of 0.42
+   * - MA0 to MA3, MDNL, MDNR
+     - 1.0
+     - 1
+   * - MINVN, MINVP
+     - 0.84
+     - 1
+   * - MPF, MKEEP
+     - 0.42
+     - 1
+
+The generator refuses an address device wider than the n row, a size that
+does not split into fingers of at least the device minimum on the 10 nm grid,
+and more driver or inverter nfet fingers than pfet fingers, whose gates they
+share. The cell is 12.85 um by 3.82 um (49.09 um^2) at the default sizes,
+0.16 um wider than it was without MPF.
+
+The cell was signed off with ``signoff run --only drc,lvs,pex -j 2 -v`` on a
+configuration that includes ``signoff/sram16.limits.toml`` and lists this
+cell alone. It passed the KLayout and Magic DRC, LVS with 26 devices and 14
+ports, and extraction with 19.39 fF of wiring (5.10 fF on NORB, 2.72 fF on
+NOR, 2.21 fF on FOOT, 1.65 fF on each word line). ``tests/test_row_decoder.py``
+places it between two bitcells in two rows mirrored about their VDD rail,
+with the address tracks and one via1 a bit and row, and the kit's KLayout
+deck finds nothing there. Magic's full rules found nothing in the same
+assembly. Ten other sizings, among them two MPF fingers, four driver
+fingers, three foot fingers, a foot narrower than the address devices and
+two keeper fingers, passed DRC, LVS and extraction in the same way.
+
+.. figure:: pictures/row_decoder.png
+   :width: 100%
+
+   row_decoder

@@ -5,7 +5,7 @@
 from collections import Counter
 from dataclasses import dataclass
 
-from severn import params
+from severn import params, tech
 
 
 @dataclass(frozen=True)
@@ -105,3 +105,207 @@ def cross_rows(pair: params.CrossCoupledPair):
 
 def renamed(nets):
     return tuple(CROSS_NETS.get(n, n) for n in nets)
+
+
+# ------------------------------- logic gates --------------------------------
+
+GATE_KINDS = {
+    # kind: input names, in the order of Gate.inputs
+    "inv":          ("A",),
+    "nand2":        ("A", "B"),       # A's nfet on the output, B's on VSS
+    "nor2":         ("A", "B"),       # A's pfet on VDD, B's on the output
+    "clocked_inv":  ("A", "EN", "ENB"),  # drives the output only while EN is high and ENB low
+}
+
+
+# Widest finger of each polarity in a logic row, nm; together they fill a row
+# of the bitcell's 3.82 um pitch. A wider device is split into equal fingers,
+# each a device of its own in both views, because ngspice bins an nf > 1
+# device on its total width.
+FINGER_MAX = {"n": 1000, "p": 1250}
+FINGER_MIN = 420
+
+
+def split(width_um, limit, what):
+    """Count and width in nm of the fewest equal fingers, each a multiple of
+    10 nm and no wider than limit, that make up width_um."""
+    total = params.to_nm(width_um, what)
+    count = max(1, -(-total // limit))
+    while total // count >= FINGER_MIN:
+        if total % (10 * count) == 0:
+            return count, total // count
+        count += 1
+    raise ValueError(f"{what} = {width_um} um does not split into equal fingers of "
+                     f"{FINGER_MIN / 1000} to {limit / 1000} um on the 10 nm grid")
+
+
+@dataclass(frozen=True)
+class Gate:
+    """One static gate of a logic cell; n_w and p_w are each device's width
+    in um, so a NAND2 has two n devices of n_w in series."""
+    name: str
+    kind: str
+    inputs: tuple
+    output: str
+    n_w: float
+    p_w: float
+
+    def __post_init__(self):
+        if self.kind not in GATE_KINDS:
+            raise ValueError(f"gate {self.name}: unknown kind {self.kind!r}")
+        if len(self.inputs) != len(GATE_KINDS[self.kind]):
+            raise ValueError(f"gate {self.name}: a {self.kind} takes {len(GATE_KINDS[self.kind])} inputs")
+        for polarity in ("n", "p"):
+            self.fingers(polarity)
+
+    def fingers(self, polarity):
+        """Count and width in nm of the fingers of each device of a polarity."""
+        width = self.n_w if polarity == "n" else self.p_w
+        return split(width, FINGER_MAX[polarity], f"gate {self.name}: {polarity}_w")
+
+    def stacks(self):
+        """(name, polarity, drain, gate, source, width) of each device, the
+        series inner node named after the gate."""
+        out, w_n, w_p = self.output, self.n_w, self.p_w
+        inner = f"{self.name}_X"
+        if self.kind == "inv":
+            (a,) = self.inputs
+            return [(f"{self.name}N", "n", out, a, "VSS", w_n), (f"{self.name}P", "p", out, a, "VDD", w_p)]
+        if self.kind == "nand2":
+            a, b = self.inputs
+            return [(f"{self.name}NA", "n", out, a, inner, w_n), (f"{self.name}NB", "n", inner, b, "VSS", w_n),
+                    (f"{self.name}PA", "p", out, a, "VDD", w_p), (f"{self.name}PB", "p", out, b, "VDD", w_p)]
+        if self.kind == "nor2":
+            a, b = self.inputs
+            return [(f"{self.name}NA", "n", out, a, "VSS", w_n), (f"{self.name}NB", "n", out, b, "VSS", w_n),
+                    (f"{self.name}PA", "p", inner, a, "VDD", w_p), (f"{self.name}PB", "p", out, b, inner, w_p)]
+        a, en, enb = self.inputs
+        inner_n, inner_p = f"{self.name}_XN", f"{self.name}_XP"
+        return [(f"{self.name}ND", "n", inner_n, a, "VSS", w_n), (f"{self.name}NC", "n", out, en, inner_n, w_n),
+                (f"{self.name}PD", "p", inner_p, a, "VDD", w_p), (f"{self.name}PC", "p", out, enb, inner_p, w_p)]
+
+    def devices(self):
+        """The devices of stacks() finger by finger, on the same nets. A
+        device of several fingers numbers them from 1."""
+        found = []
+        for name, polarity, drain, gate, source, _ in self.stacks():
+            count, width = self.fingers(polarity)
+            names = [name] if count == 1 else [f"{name}{k}" for k in range(1, count + 1)]
+            found += [(each, polarity, drain, gate, source, width / 1000) for each in names]
+        return found
+
+
+def latch_gates(cell: params.AddressLatch):
+    """Transparent while CK is low: the input clocked inverter drives M = not D
+    while CK is low, the feedback one holds M while CK is high."""
+    small = (cell.input_n_w, cell.input_p_w)
+    large = (cell.output_n_w, cell.output_p_w)
+    return [
+        Gate("CKI", "inv", ("CK",), "CKB", *small),
+        Gate("IN", "clocked_inv", ("D", "CKB", "CK"), "M", *small),
+        Gate("MBI", "inv", ("M",), "MB", *small),
+        Gate("FB", "clocked_inv", ("MB", "CK", "CKB"), "M", *small),
+        Gate("QI", "inv", ("M",), "Q", *large),
+        Gate("QBI", "inv", ("MB",), "QB", *large),
+    ]
+
+
+def timing_gates(cell: params.DecoderTiming):
+    """CLKF, CLKD, PCH and the side enables, input to output. The chain's
+    last stage is a NOR2 for each side, CLKD_s = NOR(D, SEL of the other
+    side) = CLKD AND SEL_s, and WLENB_s = NAND(CLKI, CLKD_s), so WLEN_s rises
+    once the chain has passed CLK and falls two gates after CLK. PCH =
+    NAND(CLKB, WLOFF) with WLOFF = NOR(WLEN_L, WLEN_R), read from the enable
+    lines themselves: PCH rises two gates after CLK, with CLKF, and falls
+    only once CLK is low and both enable lines have fallen, so no NOR node
+    precharges under a high enable. LCK = CLK OR CLKD clocks the address
+    latches alone, from an inverter of its own, so it rises well before PCH,
+    which carries the 16 precharge gates, and sets the address hold time. It
+    falls once CLKI has fallen, so a new side select cannot raise an enable
+    of the other side."""
+    gate = (cell.gate_n_w, cell.gate_p_w)
+    buffer = (cell.buffer_n_w, cell.buffer_p_w)
+    delay = (cell.delay_n_w, cell.delay_p_w)
+    side = (cell.side_n_w, cell.side_p_w)
+    pch = (cell.pch_n_w, cell.pch_p_w)
+    off = (cell.off_n_w, cell.off_p_w)
+    gates = [
+        Gate("I0", "inv", ("CLK",), "CLKB", *buffer),
+        Gate("I3", "inv", ("CLK",), "CLKBL", *gate),
+        Gate("I1", "inv", ("CLKB",), "CLKF", *buffer),
+        Gate("I2", "inv", ("CLKB",), "CLKI", *gate),
+    ]
+    previous = "CLK"
+    for stage in range(cell.delay_stages - 1):
+        out = "CLKDB" if stage == cell.delay_stages - 2 else f"D{stage}"
+        gates.append(Gate(f"D{stage}", "inv", (previous,), out, *delay))
+        previous = out
+    for s, other in (("L", "R"), ("R", "L")):
+        gates += [Gate(f"ND{s}", "nor2", ("CLKDB", f"SEL_{other}"), f"CLKD_{s}", *delay),
+                  Gate(f"NE{s}", "nand2", ("CLKI", f"CLKD_{s}"), f"WLENB_{s}", *side),
+                  Gate(f"IE{s}", "inv", (f"WLENB_{s}",), f"WLEN_{s}", *buffer)]
+    gates += [Gate("NO", "nor2", ("WLEN_L", "WLEN_R"), "WLOFF", *off),
+              Gate("NP", "nand2", ("CLKB", "WLOFF"), "PCH", *pch),
+              Gate("NL", "nand2", ("CLKBL", "CLKDB"), "LCK", *gate)]
+    return gates
+
+
+# -------------------------------- row decoder -------------------------------
+
+# Widest finger of each device row in the row decoder's layout, nm: the n row,
+# the p row of the word-line drivers and the inverter, the low p row of the
+# precharge and keeper over the address devices, and the release devices,
+# whose gate contacts sit inside the n row. A wider device is split into equal
+# fingers, each a device of its own in both views, because ngspice bins an
+# nf > 1 device on its total width.
+DECODER_ROWS = {"n": 1000, "p": 1030, "low": 420, "release": 450}
+
+
+@dataclass(frozen=True)
+class Fingers:
+    count: int
+    w: int             # nm, one finger
+
+
+def decoder_fingers(width_um, row, device, what):
+    """The fewest equal fingers that make up width_um, each a multiple of
+    10 nm, at least the device minimum and no wider than the row allows."""
+    total = params.to_nm(width_um, what)
+    widest, least = DECODER_ROWS[row], tech.device(device).w_min
+    count = max(1, -(-total // widest))
+    while total // count >= least:
+        if total % (10 * count) == 0:
+            return Fingers(count, total // count)
+        count += 1
+    raise ValueError(f"{what} = {width_um} um does not split into equal fingers of "
+                     f"{least / 1000} to {widest / 1000} um on the 10 nm grid")
+
+
+def finger_names(name, count):
+    """A device of several fingers numbers them from 1."""
+    return [name] if count == 1 else [f"{name}{k}" for k in range(1, count + 1)]
+
+
+def decoder_devices(cell: params.RowDecoder):
+    """(name, kind, drain, gate, source, fingers) of every device of one row
+    decoder; kind is n, p or keeper."""
+    models = {"n": cell.n_device, "p": cell.p_device, "keeper": cell.keeper_device}
+
+    def entry(name, field, kind, row, drain, gate, source):
+        fingers = decoder_fingers(getattr(cell, field), row, models[kind], f"{name}: {field}")
+        return (name, kind, drain, gate, source, fingers)
+
+    devices = [entry("MPRE", "precharge_w", "p", "low", "NOR", "PCH", "VDD"),
+               entry("MKEEP", "keeper_w", "keeper", "low", "NOR", "NORB", "VDD"),
+               entry("MPF", "foot_precharge_w", "p", "low", "FOOT", "PCH", "VDD")]
+    devices += [entry(f"MA{bit}", "address_w", "n", "n", "NOR", f"X{bit}", "FOOT")
+                for bit in range(params.ROW_BITS)]
+    devices += [entry("MFOOT", "foot_w", "n", "n", "FOOT", "CLKF", "VSS"),
+                entry("MINVN", "inverter_n_w", "n", "n", "NORB", "NOR", "VSS"),
+                entry("MINVP", "inverter_p_w", "p", "p", "NORB", "NOR", "VDD")]
+    for side in ("L", "R"):
+        wordline = f"LWL_{side}"
+        devices += [entry(f"MDP{side}", "driver_p_w", "p", "p", wordline, "NORB", f"WLEN_{side}"),
+                    entry(f"MDN{side}", "driver_n_w", "n", "n", wordline, "NORB", "VSS"),
+                    entry(f"MRN{side}", "release_n_w", "n", "release", wordline, f"WLENB_{side}", "VSS")]
+    return devices
