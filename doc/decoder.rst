@@ -103,3 +103,86 @@ ss and -40 C against 37 uA for the lvt device (|VGS| = 1.2 V, |VDS| = 0.6 V).
 The keeper is the one pfet_01v8, kept weak by its 1.0 um length. A device
 wider than its row allows is drawn as equal fingers, each a device of its own
 in both views.
+
+3. Timing
+=========
+
+The figure below is cycle 3 of the decoder bench (row 1 on the left, after
+row 14 on the right), drawn by
+``python -m severn.views.decoder_cycle RUN_FOLDER OUT 3 1.2`` from a run of
+the decoder bench by ``signoff sim signoff/decoder.toml decoder --corner tt
+--schematic`` on the netlist of this library. The NOR node of row 2 falls about 0.3 ns before WLEN_L
+rises, and PCH falls only after WLEN_L has.
+
+.. figure:: pictures/decoder_cycle.png
+   :width: 90%
+
+   One decoder cycle at tt on the netlist
+
+4. Results
+==========
+
+The decoder bench was run by ``signoff sim`` at each corner on the netlist
+(``--schematic``) at commit f05d396, whose decoder netlist is the one of this
+library. The limits are those the project's own rows will hold once the
+column's layout is in the library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - lwl_glitch_mv
+     - at most 120
+     - 5.27
+     - 4.53
+     - 7.91
+   * - decode_errors
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - wl_width_ns
+     - at least 1.0
+     - 1.487
+     - 1.353
+     - 1.544
+   * - wlen_margin_ns
+     - at least 0.2
+     - 0.361
+     - 0.347
+     - 0.330
+   * - nor_restore_mv
+     - at most 10
+     - 0.00
+     - 0.94
+     - 4.99
+   * - wl_delay_ns
+     -
+     - 1.129
+     - 1.367
+     - 1.006
+   * - idd_ua
+     -
+     - 313
+     - 275
+     - 447
+
+With the extracted bitcell's load on every word line (18.4 to 18.8 fF against
+11.0 to 12.0 fF from the netlist) and the decoder still on its netlist, the
+same bench gave a width of 1.336 ns at ss_cold and 1.521 ns at ff_hot, and
+every other row was met as well.
+
+A first layout of the decoder column passed drc, lvs and pex but, extracted,
+missed every row at every corner (decode errors 6 to 31 and no selected pulse
+over VDD / 2). With only the three extracted leaf cells in the netlist column
+the bench still failed at the hold edge (6 errors at tt), so the cause lies in
+the cells, not the column's routing. The latches and the timing cell carry
+43 fF of wiring on LCK, which then rises 0.39 to 0.59 ns after CLK against the
+0.3 ns hold, and each latched address line carries 24 to 30 fF, which delays
+the latched address past the 0.3 ns setup. The LCK driver and the latch
+outputs must be made stronger before the column's layout is added to the
+library, and the row ``unbuilt:cell:decoder_column`` stays listed until then.

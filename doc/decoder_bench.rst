@@ -7,7 +7,7 @@ Decoder bench
 
 The decoder bench drives the decoder column (``decoder_column``) through all
 32 words at a 4 ns cycle and measures every local word line over whole
-cycles. It is the command bench ``decoder`` of ``signoff/sram16.toml``. At
+cycles. It is the command bench ``decoder`` of ``signoff/decoder.toml``. At
 each corner signoff runs ``benches/decoder.py``, which writes the parts of
 the deck that depend on the netlist beside the plain ngspice deck
 ``benches/decoder.sp``, runs ngspice and prints the figures. Every local
@@ -174,117 +174,16 @@ bench lists all three in ``as_printed``.
 5. Results
 ==========
 
-The figures below were printed by
-``signoff sim signoff/sram16.toml decoder --corner CORNER --schematic`` at
-commit be2617d, with the schematic decoder column and bitcell.
+The figures of the current decoder are in the decoder datasheet, section 4.
+The first netlist, at commit be2617d, missed every row: its address latches
+were clocked by PCH, which rose 0.59 to 0.70 ns after CLK against the 0.3 ns
+hold, and its NOR nodes were left 54 to 96 mV low at the rising edge. The
+latches now have their own clock LCK and the foot node is precharged.
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - lwl_glitch_mv
-     - 1247
-     - 1244
-     - 14.3
-   * - decode_errors
-     - 9
-     - 6
-     - 9
-   * - wl_width_ns
-     - 0
-     - 0
-     - 0
-   * - wlen_margin_ns
-     - -2.80
-     - -2.57
-     - 0.508
-   * - nor_restore_mv
-     - 95.4
-     - 94.8
-     - 54.5
-   * - wl_delay_ns
-     - 1.374
-     - 1.656
-     - 1.254
-   * - pch_delay_ns
-     - 0.626
-     - 0.695
-     - 0.585
-   * - idd_ua
-     - 247
-     - 218
-     - 321
-   * - rows missed
-     - all five
-     - all five
-     - all but lwl_glitch
-
-Every decode error falls in a cycle whose address changed 0.3 ns after its
-own rise (cycles 1, 4, 7 to 31). The address latches are transparent while
-PCH is low, and PCH rises 0.59 to 0.70 ns after CLK (I0, I2, the NOR2 NP and
-the buffer IP of the timing cell). At tt on the schematic the latch's CKB
-falls 0.73 ns after CLK, so a change 0.3 ns after the rise reaches the NOR
-inputs during the evaluation. The line of the next word then rises as well
-(1.25 V on LWL_L12 in cycle 16 at tt), or no line rises, which gives the
-width of 0 and, through the NOR nodes that never fall, the negative margin.
-
-To see the rest of the circuit, a copy of the bench with the hold time set to
-1.0 ns was run on the same cells and headers:
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure, hold 1.0 ns
-     - tt
-     - ss_cold
-     - ff_hot
-   * - lwl_glitch_mv
-     - 13.3
-     - 11.7
-     - 14.3
-   * - decode_errors
-     - 0
-     - 0
-     - 0
-   * - wl_width_ns
-     - 1.671
-     - 1.593
-     - 1.701
-   * - wlen_margin_ns
-     - 0.519
-     - 0.522
-     - 0.524
-   * - nor_restore_mv
-     - 95.7
-     - 92.3
-     - 54.5
-   * - wl_delay_ns
-     - 1.374
-     - 1.655
-     - 1.255
-
-With the longer hold only ``nor_restore`` is missed. Whenever the address
-changes at the pins, the latched address switches just before the next rise.
-PCH falls 1.06 ns after CLK falls, and the latch's outputs then take a
-further 0.53 to 0.83 ns (LA0 and LAB0 at tt), which leaves 0.1 to 0.4 ns. At
-tt and ff_hot the lowest node belongs to the row addressed in the cycle
-before. Its foot node was pulled to about -0.1 V by the falling CLKF and was
-not precharged, because all four of its address devices were off. When the
-new address turns one of them on, the NOR node shares its charge with the
-foot node, and the precharge device cannot restore it in time (1.105 V on
-row 15's NOR node at the rise at 9 ns, tt). At ss_cold the lowest node is
-that of the newly addressed row, whose address devices all turn off in those
-last 0.1 to 0.4 ns.
-
-The falling edge is close as well. At tt the enable line falls through
-50 % 0.99 ns after CLK falls, and PCH falls through 50 % only 75 ps later,
-with the enable line at about 0.13 V. In the low phase the unaddressed lines
-stayed below 1.4 mV at tt, 1.3 mV at ss_cold and 4.4 mV at ff_hot. The
-highest value (lwl_glitch_mv, 12 to 14 mV) came 0.6 to 0.75 ns after the
-rise, during the evaluation.
+The bench's [[bench]] and [[spec]] entries are in ``signoff/decoder.toml``,
+which includes ``signoff/sram16.toml`` and is not run by CI, because signoff
+fails a row of the project's own configuration on a cell without a layout,
+and the extracted layout drawn so far misses the rows.
 
 6. Netlists
 ===========
@@ -349,7 +248,7 @@ about 0.7 V. A stronger word-line pull-up will therefore do little for
 8. Run time
 ===========
 
-One corner of ``signoff sim signoff/sram16.toml decoder --schematic`` took
+One corner of ``signoff sim signoff/decoder.toml decoder --schematic`` took
 42 to 45 s of wall time, nearly all of it the 129.1 ns transient of the
 column's 358 devices and the 32 word-line ladders. The three corners with
 ``-j 2`` took 1 min 42 s. The bench's tests take about 5 s, four short

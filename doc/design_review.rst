@@ -84,10 +84,12 @@ that covers it. A test that is not built yet is named as such.
    * - R6
      - The clocked NOR decoder raised every local word line in precharge.
      - high
-     - Word-line driver gated by a delayed copy of CLK.
-     - The decoder bench, on the schematic only (``doc/decoder_bench.rst``).
-       Row C1 shows that this fix alone is not enough. Not built yet: the
-       pattern row.
+     - Word-line enables wait for the delayed clock, and the NOR precharge
+       waits for the enable lines to fall.
+     - The decoder bench on the decoder column's netlist: the worst
+       unselected word line was 4.5 to 7.9 mV at tt, ss_cold and ff_hot
+       (decoder datasheet, section 4). Not built yet: the extracted column,
+       the bench's rows in CI and the pattern row.
    * - R7
      - The sense-enable driver's energy was neither extracted nor a cell.
      - medium
@@ -100,7 +102,10 @@ that covers it. A test that is not built yet is named as such.
      - medium
      - CI writes and reads all 32 words with data that differs between any
        two words of a column.
-     - Not built yet: the pattern row and its planted fault.
+     - The decoder bench addresses all 32 words, and a patch that held row
+       5's A[1] device off gave 2 decode errors at each corner on the
+       netlist. Not built yet: the planted fault entry, which waits for the
+       bench's rows, the pattern row and its fault.
    * - R9
      - A 3.5 um column pitch cannot hold the sense amplifier.
      - medium
@@ -125,15 +130,14 @@ that covers it. A test that is not built yet is named as such.
        is still high, so all 16 word lines on the selected side rise and the
        written row is copied into all of them.
      - high
-     - The word lines are gated by CLK and the delayed CLK together, and the
-       NOR precharge starts only after the word lines are low. The glitch is
-       measured over the whole cycle, falling edge included, against a limit
-       of the project's own configuration.
-     - The decoder bench and the row ``lwl_glitch``, on the schematic only.
-       With the address held 1.0 ns the unaddressed lines stay below 4.4 mV
-       in the low phase at every corner, although PCH falls only 75 ps after
-       the enable line at tt. Not built yet: the pattern row, listed in
-       ``signoff/pending``.
+     - The word lines are gated by CLK and the delayed CLK together, and
+       PCH = CLK OR WLEN_L OR WLEN_R, so the NOR precharge starts only after
+       the enable lines are low. The glitch is measured over whole cycles,
+       falling edge included.
+     - The decoder bench on the decoder column's netlist, 4.5 to 7.9 mV at
+       tt, ss_cold and ff_hot against 120 mV (decoder datasheet, section 4).
+       Not built yet: the extracted column, the bench's rows in CI and the
+       pattern row, listed in ``signoff/pending``.
    * - C2
      - SAE and SAEB pass through the side gating and drive 8 columns. If SAEB
        falls after DP and DN have both dropped below the reset switches'
