@@ -126,17 +126,17 @@ FINGER_MAX = {"n": 1000, "p": 1250}
 FINGER_MIN = 420
 
 
-def split(width_um, limit, what):
+def split(width_um, limit, what, least=FINGER_MIN):
     """Count and width in nm of the fewest equal fingers, each a multiple of
-    10 nm and no wider than limit, that make up width_um."""
+    10 nm, at least least and no wider than limit, that make up width_um."""
     total = params.to_nm(width_um, what)
     count = max(1, -(-total // limit))
-    while total // count >= FINGER_MIN:
+    while total // count >= least:
         if total % (10 * count) == 0:
             return count, total // count
         count += 1
     raise ValueError(f"{what} = {width_um} um does not split into equal fingers of "
-                     f"{FINGER_MIN / 1000} to {limit / 1000} um on the 10 nm grid")
+                     f"{least / 1000} to {limit / 1000} um on the 10 nm grid")
 
 
 @dataclass(frozen=True)
@@ -190,8 +190,7 @@ class Gate:
         found = []
         for name, polarity, drain, gate, source, _ in self.stacks():
             count, width = self.fingers(polarity)
-            names = [name] if count == 1 else [f"{name}{k}" for k in range(1, count + 1)]
-            found += [(each, polarity, drain, gate, source, width / 1000) for each in names]
+            found += [(each, polarity, drain, gate, source, width / 1000) for each in finger_names(name, count)]
         return found
 
 
@@ -268,17 +267,9 @@ class Fingers:
 
 
 def decoder_fingers(width_um, row, device, what):
-    """The fewest equal fingers that make up width_um, each a multiple of
-    10 nm, at least the device minimum and no wider than the row allows."""
-    total = params.to_nm(width_um, what)
-    widest, least = DECODER_ROWS[row], tech.device(device).w_min
-    count = max(1, -(-total // widest))
-    while total // count >= least:
-        if total % (10 * count) == 0:
-            return Fingers(count, total // count)
-        count += 1
-    raise ValueError(f"{what} = {width_um} um does not split into equal fingers of "
-                     f"{least / 1000} to {widest / 1000} um on the 10 nm grid")
+    """The fewest equal fingers that make up width_um, each at least the
+    device minimum and no wider than the row allows."""
+    return Fingers(*split(width_um, DECODER_ROWS[row], what, tech.device(device).w_min))
 
 
 def finger_names(name, count):
