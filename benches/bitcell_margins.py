@@ -2,13 +2,12 @@
 # bitcell_margins.py    Hold and read SNM and write trip bench
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from severn.checks import margins, snm
+from severn.checks import bench, margins, snm
 
 TEMPLATE   = Path(__file__).with_suffix(".sp")
 STEP       = 1e-3            # V, forcing sweep
@@ -19,36 +18,11 @@ RAMP_START = 20e-9           # s
 RAMP       = 4.8e-6          # s, bitline from VDD to 0
 ANALYSES   = 6
 
-# ngspice reads .spiceinit from the folder that it runs in, which holds none
-# of signoff's, so the run folder gets one for the kit's models and one thread.
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-"""
-
 NODES = {"BL": "bl", "BLB": "blb", "WL": "wl", "VDD": "vdd", "VSS": "0"}
 
 
 class CannotRun(RuntimeError):
     pass
-
-
-def environment():
-    found = {}
-    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        if not os.environ.get(name):
-            raise CannotRun(f"{name} is not set; the bench runs under signoff")
-        found[name] = os.environ[name]
-    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
-        if not Path(found[name]).is_file():
-            raise CannotRun(f"{name} names no file: {found[name]}")
-    try:
-        vdd = float(found["SIGNOFF_VDD"])
-    except ValueError:
-        raise CannotRun(f"SIGNOFF_VDD = {found['SIGNOFF_VDD']!r} is not a number") from None
-    if vdd <= 0:
-        raise CannotRun(f"SIGNOFF_VDD = {vdd} V")
-    return found, vdd
 
 
 def fill(template, values):
@@ -66,8 +40,8 @@ def fill(template, values):
 
 # ----------------------------------- deck -----------------------------------
 
-def write_deck(cell, names, vdd, folder):
-    ports, body = margins.subcircuit(Path(names["SIGNOFF_NETLIST"]).read_text(), cell)
+def write_deck(cell, run, folder):
+    ports, body = margins.subcircuit(run.netlist.read_text(), cell)
     storage = margins.storage_nets(ports, body)
     unknown = [p for p in ports if p.upper() not in NODES]
     if unknown or len(ports) != len(NODES):
@@ -76,13 +50,13 @@ def write_deck(cell, names, vdd, folder):
     probed_name = f"{cell}_probed"
     probed_path = folder / "probed.spice"
     probed_path.write_text(margins.probed(cell, ports, body, storage, probed_name))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(bench.SPICEINIT)
 
     deck = fill(TEMPLATE.read_text(), {
-        "HEADER": names["SIGNOFF_HEADER"],
-        "NETLIST": names["SIGNOFF_NETLIST"],
+        "HEADER": run.header,
+        "NETLIST": run.netlist,
         "PROBED": probed_path,
-        "VDD": f"{vdd:g}",
+        "VDD": f"{run.vdd:g}",
         "STEP": f"{STEP:g}",
         "TRAN_STEP": f"{TRAN_STEP:g}",
         "PRE_END": f"{PRE_END:g}",
@@ -136,9 +110,9 @@ def main(argv):
         print("usage: bitcell_margins.py CELL", file=sys.stderr)
         return 2
     try:
-        names, vdd = environment()
-        folder = Path(names["SIGNOFF_DIR"])
-        deck, storage = write_deck(argv[1], names, vdd, folder)
+        run = bench.environment()
+        vdd, folder = run.vdd, run.folder
+        deck, storage = write_deck(argv[1], run, folder)
         print(f"storage nets: BL to {storage['BL']}, BLB to {storage['BLB']}", file=sys.stderr)
         simulate(deck, folder)
 
@@ -150,7 +124,7 @@ def main(argv):
         for side in ("bl", "blb"):
             figures[f"write_trip_{side}_mv"] = trip(folder, side) * 1e3
         figures["write_trip_mv"] = min(figures["write_trip_bl_mv"], figures["write_trip_blb_mv"])
-    except (CannotRun, margins.NotABitcell, margins.SimulationFailed, snm.Garbled,
+    except (CannotRun, bench.Unset, margins.NotABitcell, margins.SimulationFailed, snm.Garbled,
             FileNotFoundError) as error:
         print(f"bitcell_margins: {error}", file=sys.stderr)
         return 1

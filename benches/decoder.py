@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from severn import params
-from severn.checks import decoder, junction, margins, raw
+from severn.checks import bench, decoder, junction, margins, raw
 
 TEMPLATE = Path(__file__).resolve().with_suffix(".sp")
 
@@ -59,10 +58,6 @@ RAMP_END    = 0.15e-9
 CHARGE_STOP = 1.15e-9
 TOLERANCE   = 0.10            # storage nodes at their rail, fraction of VDD
 
-# Every ngspice run of the bench reads this from its own folder, because the
-# command runs outside signoff's deck folder.
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-
 STEPS = ("deck", "measure", "estimate")
 
 
@@ -73,21 +68,13 @@ class BenchError(Exception):
 # ------------------------------- environment --------------------------------
 
 def environment():
-    found = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD"):
-        if not os.environ.get(name):
-            raise BenchError(f"{name} is not set; the bench runs under signoff")
-        found[name] = os.environ[name]
     try:
-        vdd = float(found["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD {found['SIGNOFF_VDD']!r} is not a number") from None
-    if vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD is {vdd} V")
-    cap = os.environ.get("SIGNOFF_CAP") or "typ"
-    if cap not in MET1:
-        raise BenchError(f"SIGNOFF_CAP {cap!r} is none of {', '.join(MET1)}")
-    return Path(found["SIGNOFF_DIR"]), Path(found["SIGNOFF_NETLIST"]), Path(found["SIGNOFF_HEADER"]), vdd, cap
+        run = bench.environment()
+    except bench.Unset as failure:
+        raise BenchError(str(failure)) from None
+    if run.cap not in MET1:
+        raise BenchError(f"SIGNOFF_CAP {run.cap!r} is none of {', '.join(MET1)}")
+    return run.folder, run.netlist, run.header, run.vdd, run.cap
 
 
 # --------------------------------- netlist ----------------------------------
@@ -326,7 +313,7 @@ def write_deck(folder, netlist, header, vdd, cap, nets):
     for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
         if source.resolve() != (folder / name).resolve():
             shutil.copyfile(source, folder / name)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(bench.SPICEINIT)
 
     cells_f = cell_charge(folder, q, qb, vdd) / vdd
     wire_f = 0.0 if wired(text) else wire_capacitance(cap)

@@ -3,14 +3,13 @@
 # write.py    Deck and figures of the column write bench
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from severn.checks import junction, margins, raw
+from severn.checks import bench, junction, margins, raw
 
 TEMPLATE = Path(__file__).resolve().with_suffix(".sp")
 
@@ -30,10 +29,6 @@ TOLERANCE = 0.10
 
 # restore time, from PCHB falling through 50 %
 RESTORE = 1e-9
-
-# Every ngspice run of the bench reads this from its own folder, because the
-# command runs outside signoff's deck folder.
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 # lines of the ngspice log that void a run, and the warning of a dropped .ic
 LOG_FAULTS = re.compile(r"error|timestep too small|singular matrix|aborted", re.IGNORECASE)
@@ -116,7 +111,7 @@ def write_deck(folder, netlist, header, vdd):
             shutil.copyfile(source, folder / name)
     shutil.copyfile(TEMPLATE, folder / "write.sp")
     (folder / "column.spice").write_text(column(q, qb, vdd))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(bench.SPICEINIT)
     return q, qb
 
 
@@ -350,13 +345,11 @@ def main(argv):
         print("usage: write.py [deck] [measure] [estimate]", file=sys.stderr)
         return 2
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as missing:
-        print(f"write: SIGNOFF_DIR, _NETLIST, _HEADER and _VDD must be set ({missing})", file=sys.stderr)
+        run = bench.environment()
+    except bench.Unset as failure:
+        print(f"write: {failure}", file=sys.stderr)
         return 1
+    folder, netlist, header, vdd = run.folder, run.netlist, run.header, run.vdd
 
     try:
         if "deck" in steps:
