@@ -5,6 +5,7 @@
 import klayout.db as db
 import pytest
 
+from pending import skip_undrawn
 from severn import params, plan
 from severn.layout import mos
 from severn.layout.canvas import Canvas, OffGrid
@@ -104,7 +105,7 @@ def test_gate_pitch_is_contacted():
 
 def read(written, name):
     if name not in written:
-        pytest.skip(f"{name} has no layout generator yet")
+        skip_undrawn(name)
     layout = db.Layout()
     layout.read(str(written[name]))
     return layout

@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from severn import params
+from severn import params, tech
 
 
 def write_views(argv, module, suffix, write, left_out=()):
@@ -27,8 +27,12 @@ def write_views(argv, module, suffix, write, left_out=()):
     for name in left_out if not argv[2:] else ():
         print(f"{module}: {name} left out: no view yet (signoff/pending)")
     out.mkdir(parents=True, exist_ok=True)
-    for name in names:
-        path = out / f"{name}{suffix}"
-        write(name, path)
-        print(f"wrote {path}")
+    try:
+        for name in names:
+            path = out / f"{name}{suffix}"
+            write(name, path)
+            print(f"wrote {path}")
+    except tech.UnknownKit as error:
+        print(f"{module}: {error}", file=sys.stderr)
+        return 1
     return 0

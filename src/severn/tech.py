@@ -142,22 +142,32 @@ class Tech:
         return self.layers[name]
 
 
-def kit_root():
+def kit_root(kit="sky130A"):
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise UnknownKit("PDK_ROOT is not set")
+        raise UnknownKit(f"PDK_ROOT is not set; set PDK_ROOT to the folder that holds {kit}")
     return Path(root)
 
 
-def load(kit="sky130A"):
+def layer_properties(kit="sky130A"):
+    """The kit's KLayout layer properties file."""
     if kit not in KITS:
         raise UnknownKit(f"unknown kit {kit!r}; this library draws for: {', '.join(KITS)}")
-    path = kit_root() / kit / "libs.tech" / "klayout" / "tech" / KITS[kit]
+    path = kit_root(kit) / kit / "libs.tech" / "klayout" / "tech" / KITS[kit]
     if not path.is_file():
-        raise UnknownKit(f"layer properties of {kit} not found at {path}")
+        raise UnknownKit(f"{path} not found; set PDK_ROOT to the folder that holds {kit}")
+    return path
+
+
+def load(kit="sky130A"):
+    path = layer_properties(kit)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise UnknownKit(f"cannot read {path}: {error.strerror}") from None
 
     found = {}
-    for name, layer, datatype in _ENTRY.findall(path.read_text()):
+    for name, layer, datatype in _ENTRY.findall(text):
         found.setdefault(name, (int(layer), int(datatype)))
 
     missing = [n for n in LAYER_NAMES if n not in found]

@@ -90,7 +90,12 @@ class Missing(RuntimeError):
 # ---------------------------------- inputs ----------------------------------
 
 def documents(config):
-    found = [tomllib.loads(Path(config).read_text())]
+    try:
+        found = [tomllib.loads(Path(config).read_text())]
+    except OSError as error:
+        raise Missing(f"cannot read {config}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise Missing(f"{config} is not TOML: {error}") from None
     include = found[0].get("include")
     for path in [include] if isinstance(include, str) else include or []:
         found += documents(path)

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 import tomllib
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-from severn import params
+from severn import params, tech
 
 WIDTH        = 800                 # pixels
 MOST_HEIGHT  = 1000                # pixels
@@ -22,7 +21,6 @@ BACKGROUND   = "#ffffff"
 INK          = "#000000"
 TEXT_FONT    = 2                   # KLayout's Hershey sans serif
 TEXT_SIZE    = 0.2                 # um, for labels drawn without a size
-PROPERTIES   = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # The kit draws the implant and threshold layers opaque over every device, so
 # they are hidden to let the diffusion, gates and contacts show through.
@@ -40,16 +38,6 @@ class Unrenderable(Exception):
 
 
 # ---------------------------------- inputs ----------------------------------
-
-def layer_properties():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise Unrenderable("PDK_ROOT is not set, so the kit's layer properties cannot be found")
-    path = Path(root) / PROPERTIES
-    if not path.is_file():
-        raise Unrenderable(f"no layer properties at {path}")
-    return path
-
 
 def configured_cells(config):
     path = Path(config)
@@ -144,9 +132,9 @@ def main(argv):
         print("pictures: --width must be positive", file=sys.stderr)
         return 2
     try:
-        properties = layer_properties()
+        properties = tech.layer_properties()
         names = options.cells or configured_cells(options.config)
-    except Unrenderable as error:
+    except (tech.UnknownKit, Unrenderable) as error:
         print(f"pictures: {error}", file=sys.stderr)
         return 2
     unknown = [n for n in names if n not in params.CELLS]
