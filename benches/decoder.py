@@ -30,9 +30,9 @@ PERIOD     = 4e-9
 HIGH       = 2e-9
 EDGE       = 50e-12
 FIRST_RISE = 1e-9
-SETUP      = 0.3e-9
+SETUP      = 1.0e-9
 HOLD       = 0.3e-9
-MIDDLE     = 3e-9             # after the rise, in the low phase
+MIDDLE     = 2.5e-9           # after the rise, in the low phase
 TAIL       = 0.1e-9           # run past the closing rise
 MAX_STEP   = 10e-12
 

@@ -9,7 +9,7 @@ Decoder column bench: all 32 words at a 4 ns cycle, each local word line loaded 
 *                   FAR_R15, and the saved vectors with the NOR nodes, the
 *                   enable lines and PCH that decoder.py traced in the netlist
 *   stimulus.spice  CLK and A0 to A4 for the 32 words, with an address setup
-*                   and hold of 0.3 ns about each CLK rise
+*                   of 1.0 ns and a hold of 0.3 ns about each CLK rise
 *
 * Word-line load. Each local word line is 8 segments of met1, one for each
 * bitcell that it crosses. A segment is 5.0 um long and 0.23 um wide,

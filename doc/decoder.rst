@@ -68,31 +68,43 @@ The timing cell makes these signals from CLK and the latched A4:
        select, so CLKD AND SEL
      - holds the enable back until the unselected NOR nodes have fallen
    * - WLEN_L, WLEN_R
-     - CLK AND CLKD_s, buffered
+     - CLK AND CLKD_s, buffered; the side NAND2 takes CLK itself
      - drives the selected word line
    * - PCH
      - CLK OR WLEN_L OR WLEN_R
      - precharges the NOR nodes
-   * - LCK
-     - CLK OR CLKD
-     - clocks the address latches
+   * - LEN
+     - NOT CLK
+     - opens the address latches
 
 On the rising edge each enable waits for the delayed clock, so every
 unselected NOR node has fallen before a word line can rise. On the falling
-edge the enables fall two gates after CLK, and PCH falls only once CLK is low
+edge the enables fall two gates after CLK, because the side NAND2s take CLK
+straight from the pin, and PCH falls only once CLK is low
 and both enable lines have fallen. No NOR node is therefore precharged while
 an enable line is high, which was the failure of design review case C1. PCH
 is read from the enable lines themselves rather than from the delayed clock,
 as the plan has it, because with PCH = CLK OR CLKD the precharge began 0.3 ns
 before WLEN_L had fallen at tt on the schematic.
 
-The address latches are transparent while LCK is low. LCK has a driver and an
-inverter of its own, so it rises about two gates after CLK, well before PCH,
-which carries the 32 precharge gates, and sets the hold time. It falls once
-CLKD has fallen, when the falling CLK has already closed both side NANDs, so a
-new side select cannot raise the other side's enable. SEL_L and SEL_R are the
-latched A4 and its complement, and the chain's NOR2 relies on their being
-complements.
+Each address latch is a static latch, transparent while LEN is high: a
+clocked inverter from D to M, an inverter to MB, a weak clocked inverter that
+holds M while LEN is low, and an output inverter on each of M and MB for the
+16 rows' address gates. The input's nfet takes LEN straight from the timing
+cell's inverter of CLK, and its pfet a local inverter of LEN, so a rising D is
+shut out one gate after CLK rises and a falling D two gates after. This sets
+the hold time. LEN rises one gate after CLK falls; a new side select then
+passes the latch and the chain's NOR2 before it reaches the side NAND2s,
+which have seen the low CLK four gates earlier, so it cannot raise the other
+side's enable. SEL_L and SEL_R are the latched A4 and its complement, and the
+chain's NOR2 relies on their being complements.
+
+The datasheet setup time is 1.0 ns and the hold time 0.3 ns, both from CLK at
+50 %. The setup time is long because the latched address lines must settle
+and the NOR nodes recover the charge that their address gates couple out of
+them before CLK rises: with a setup of 0.6 ns the latched lines still moved
+at the CLK rise and the lowest NOR node was 19 to 26 mV below VDD there, and
+with 0.8 ns it was still 23 mV at ss_cold (section 4).
 
 2. Devices
 ==========
@@ -122,10 +134,9 @@ rises, and PCH falls only after WLEN_L has.
 4. Results
 ==========
 
-The decoder bench was run by ``signoff sim`` at each corner on the netlist
-(``--schematic``) at commit f05d396, whose decoder netlist is the one of this
-library. The limits are those the project's own rows will hold once the
-column's layout is in the library.
+The decoder bench was run by ``signoff run signoff/sram16.toml`` at each
+corner on the extracted decoder column, in the tree of the commit that added
+the column's layout to the library. The limits are the project's own rows.
 
 .. list-table::
    :header-rows: 1
@@ -137,9 +148,9 @@ column's layout is in the library.
      - ff_hot
    * - lwl_glitch_mv
      - at most 120
-     - 5.27
-     - 4.53
-     - 7.91
+     - 16.9
+     - 18.3
+     - 16.3
    * - decode_errors
      - at most 0
      - 0
@@ -147,42 +158,53 @@ column's layout is in the library.
      - 0
    * - wl_width_ns
      - at least 1.0
-     - 1.487
-     - 1.353
-     - 1.544
+     - 1.297
+     - 1.158
+     - 1.370
    * - wlen_margin_ns
      - at least 0.2
-     - 0.361
-     - 0.347
-     - 0.330
+     - 0.339
+     - 0.439
+     - 0.264
    * - nor_restore_mv
      - at most 10
      - 0.00
-     - 0.94
-     - 4.99
+     - 4.38
+     - 0.00
    * - wl_delay_ns
      -
-     - 1.129
-     - 1.367
-     - 1.006
+     - 1.209
+     - 1.495
+     - 1.048
    * - idd_ua
      -
-     - 313
-     - 275
-     - 447
+     - 706
+     - 637
+     - 932
 
-With the extracted bitcell's load on every word line (18.4 to 18.8 fF against
-11.0 to 12.0 fF from the netlist) and the decoder still on its netlist, the
-same bench gave a width of 1.336 ns at ss_cold and 1.521 ns at ff_hot, and
-every other row was met as well.
+The column's layout met these rows only after five changes, each run by
+``signoff sim`` on the freshly extracted column at the three corners:
 
-A first layout of the decoder column passed drc, lvs and pex but, extracted,
-missed every row at every corner (decode errors 6 to 31 and no selected pulse
-over VDD / 2). With only the three extracted leaf cells in the netlist column
-the bench still failed at the hold edge (6 errors at tt), so the cause lies in
-the cells, not the column's routing. The latches and the timing cell carry
-43 fF of wiring on LCK, which then rises 0.39 to 0.59 ns after CLK against the
-0.3 ns hold, and each latched address line carries 24 to 30 fF, which delays
-the latched address past the 0.3 ns setup. The LCK driver and the latch
-outputs must be made stronger before the column's layout is added to the
-library, and the row ``unbuilt:cell:decoder_column`` stays listed until then.
+* The first layout, with the latches clocked by LCK = CLK OR CLKD through a
+  NAND2 and two inverters in each latch, missed every row (decode errors 4
+  to 30 over the corners, no word line over VDD / 2 in the hold cycles): the
+  latch shut 0.65 ns after CLK at ss_cold, after the 0.3 ns hold.
+* LEN = NOR(CLK, CLKD) with the latch's input nfet on LEN shut the latch one
+  gate after CLK, but LEN rose 0.9 to 1.4 ns after CLK fell, so a change
+  before the setup time could not pass the latch (decode errors 8 to 10 at
+  every corner). A gated set-reset latch of NAND2s and an inverter on D were
+  tried as well and were slower still at 1.2 V (0.25 ns from D to M alone at
+  tt).
+* LEN = NOT CLK, safe because the side NAND2s now take CLK itself, opened the
+  latch one gate after CLK fell.
+* The side NAND2s on CLK instead of two inverters of it made the enables fall
+  two gates earlier, so PCH fell 1.2 ns rather than 1.9 ns after CLK at
+  ss_cold, and a stronger chain (3/12 um) and enable buffers (4/14 um) kept
+  the pulse at least 1.13 ns wide.
+* With a 0.6 ns setup the latched lines still moved at the CLK rise, and the
+  NOR nodes were 19 to 26 mV below VDD there; with 0.8 ns, 15 to 23 mV at tt
+  and ss_cold. The datasheet setup time is therefore 1.0 ns.
+
+The drivers that meet the rows make the timing cell 74.9 um wide in two rows,
+against the 40 um to which the logic generator folds a cell, and the row
+``unbuilt:cell:decoder_timing:fold`` lists it.

@@ -7,7 +7,7 @@ Decoder bench
 
 The decoder bench drives the decoder column (``decoder_column``) through all
 32 words at a 4 ns cycle and measures every local word line over whole
-cycles. It is the command bench ``decoder`` of ``signoff/decoder.toml``. At
+cycles. It is the command bench ``decoder`` of ``signoff/sram16.toml``. At
 each corner signoff runs ``benches/decoder.py``, which writes the parts of
 the deck that depend on the netlist beside the plain ngspice deck
 ``benches/decoder.sp``, runs ngspice and prints the figures. Every local
@@ -87,12 +87,13 @@ edges. Its first rise passes 50 % at 1 ns. Cycle k runs from the k-th rise to
 the next one, and the run ends 0.1 ns after the 33rd rise, which closes cycle
 32. The time before the first rise is cycle 0, in which no line is addressed.
 
-The address must be steady from 0.3 ns before to 0.3 ns after each rise
+The address must be steady from 1.0 ns before to 0.3 ns after each rise
 (setup and hold, both from CLK at 50 % to the start or end of the address's
 50 ps edge). The change that follows cycle k is placed, in turn, just after
-the hold time, 3 ns after the rise, or just before the setup time of the next
-rise. Cycles 4, 7, 10 and so on to 31 therefore see their address only for
-the 0.6 ns of the setup-and-hold window.
+the hold time, 2.5 ns after the rise (0.5 ns into the low phase, while the
+feet may still be on), or just before the setup time of the next rise.
+Cycles 4, 7, 10 and so on to 31 therefore see their address only for the
+1.3 ns of the setup-and-hold window.
 
 The 32 words run in the order below (side and row, A[4] = 1 on the right).
 The left rows follow a Gray code and each is paired with its complement on
@@ -178,12 +179,11 @@ The figures of the current decoder are in the decoder datasheet, section 4.
 The first netlist, at commit be2617d, missed every row: its address latches
 were clocked by PCH, which rose 0.59 to 0.70 ns after CLK against the 0.3 ns
 hold, and its NOR nodes were left 54 to 96 mV low at the rising edge. The
-latches now have their own clock LCK and the foot node is precharged.
+latches now open on LEN, an inverter of CLK, and the foot node is
+precharged.
 
-The bench's [[bench]] and [[spec]] entries are in ``signoff/decoder.toml``,
-which includes ``signoff/sram16.toml`` and is not run by CI, because signoff
-fails a row of the project's own configuration on a cell without a layout,
-and the extracted layout drawn so far misses the rows.
+The bench's [[bench]] and [[spec]] entries are in ``signoff/sram16.toml``,
+and CI runs them on the extracted decoder column at every corner.
 
 6. Netlists
 ===========
@@ -248,7 +248,7 @@ about 0.7 V. A stronger word-line pull-up will therefore do little for
 8. Run time
 ===========
 
-One corner of ``signoff sim signoff/decoder.toml decoder --schematic`` took
+One corner of ``signoff sim signoff/sram16.toml decoder --schematic`` took
 42 to 45 s of wall time, nearly all of it the 129.1 ns transient of the
 column's 358 devices and the 32 word-line ladders. The three corners with
 ``-j 2`` took 1 min 42 s. The bench's tests take about 5 s, four short

@@ -591,7 +591,9 @@ each end for its input vias, and a clocked inverter draws its n and p halves
 side by side.
 
 A cell wider than 40 um is folded into two rows that face one channel, the
-upper row mirrored so that its p devices are next to the channel. Where a
+upper row mirrored so that its p devices are next to the channel. The timing
+cell's drivers need more than two such rows hold, so it is 74.9 um wide; the
+generator folds into no more than two rows yet, and the open list names it. Where a
 riser of the lower row meets one of the upper row, the lower net's track is
 placed below the upper net's. The rails of the two rows are joined by met2
 straps at the left end of the cell. Every signal port leaves on met2 up to the
@@ -603,9 +605,9 @@ pitch.
 
 The two cells are given below. Width and height are the bounding box, implants
 and wells included. The area and the extracted wiring are the figures of
-``signoff run`` with the drc, lvs and pex groups on the decoder cells at commit
-f7a716b, in which both cells passed the KLayout and Magic DRC, LVS
-with pins and sizes, and extraction.
+``signoff run signoff/sram16.toml`` in the tree of the commit that added the
+decoder column's layout, in which both cells passed the KLayout and Magic
+DRC, LVS with pins and sizes, and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -621,19 +623,19 @@ with pins and sizes, and extraction.
    * - address_latch
      - 1
      - 6
-     - 34
+     - 46
      - 4
-     - 25.61 x 6.07
-     - 155.45
-     - 43.51
+     - 33.29 x 6.07
+     - 202.07
+     - 57.24
    * - decoder_timing
      - 2
-     - 14
-     - 122
+     - 12
+     - 275
      - 10
-     - 39.05 x 12.80
-     - 499.84
-     - 159.11
+     - 74.89 x 12.80
+     - 958.59
+     - 302.21
 
 The ports are at the positions below, in um from the centre of the lower VSS
 rail at the first strip, so that each bounding box starts at (-0.325, -0.27).
@@ -648,29 +650,29 @@ Signal ports are labelled on their met2 line 0.16 um below the top edge.
      - x (um)
      - y (um)
    * - address_latch
-     - CK, D, Q, QB
+     - EN, D, Q, QB
      - met2
-     - 0.64, 5.12, 20.48, 23.04
+     - 0.64, 7.68, 26.88, 30.08
      - 5.64
    * - address_latch
      - VSS, VDD
      - met1
-     - 12.48
+     - 16.32
      - 0.00, 3.82
    * - decoder_timing
-     - SEL_L, CLKF, CLK, WLENB_R, WLEN_R, SEL_R
+     - WLENB_R, CLK, CLKF, WLEN_R, SEL_R
      - met2
-     - 1.28, 6.40, 7.04, 8.32, 14.08, 17.28
+     - 2.56, 3.20, 12.16, 13.44, 20.48
      - 12.37
    * - decoder_timing
-     - WLEN_L, WLENB_L, PCH, LCK
+     - WLEN_L, WLENB_L, PCH, SEL_L, LEN
      - met2
-     - 23.68, 25.60, 27.52, 33.92
+     - 38.40, 42.24, 46.72, 63.36, 67.84
      - 12.37
    * - decoder_timing
      - VSS, VDD
      - met1
-     - 19.20
+     - 37.12
      - 0.00, 3.82
 
 .. figure:: pictures/address_latch.png

@@ -25,7 +25,7 @@ spec.loader.exec_module(bench)
 
 VDD = 1.2
 ROWS_CASE = (CASES / "decoder_rows.spice").read_text()
-ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "decoder.toml").read_text())["spec"]}
+ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "sram16.toml").read_text())["spec"]}
 
 
 # --------------------------------- netlist ----------------------------------

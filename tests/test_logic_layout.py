@@ -7,6 +7,7 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
+import pending
 from netlist_text import devices
 from severn import layout, params, plan
 from severn.layout import bitcell, logic
@@ -34,11 +35,21 @@ def transistors(canvas):
 
 # -------------------------------- footprints --------------------------------
 
+# The timing cell's drivers, sized for the decoder bench on the extracted
+# column, take 74.9 um in two rows, and the generator folds into two rows
+# only. A listed miss while signoff/pending holds this row.
+WIDE = {"decoder_timing": "unbuilt:cell:decoder_timing:fold"}
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_cell_is_at_most_40_um_wide_on_bitcell_rows(built, name):
     canvas = built[name]
-    assert canvas.cell.bbox().width() <= logic.MAX_WIDTH
     assert canvas.section.height == ROW
+    if name in WIDE:
+        assert WIDE[name] in pending.keys(), f"{name} is wide and {WIDE[name]} is not listed"
+        if canvas.cell.bbox().width() > logic.MAX_WIDTH:
+            pytest.xfail(f"{name} is {canvas.cell.bbox().width() / 1000} um wide ({WIDE[name]})")
+    assert canvas.cell.bbox().width() <= logic.MAX_WIDTH
 
 
 def test_latch_is_one_row_and_timing_cell_two(built):

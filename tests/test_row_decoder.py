@@ -106,7 +106,9 @@ def test_every_finger_is_a_device_on_its_nets(netlists):
     assert {name: nets for name, (nets, _, _) in found.items()} == {
         "xMPRE1": ["NOR", "PCH", "VDD", "VDD"], "xMPRE2": ["NOR", "PCH", "VDD", "VDD"],
         "xMPRE3": ["NOR", "PCH", "VDD", "VDD"], "xMPRE4": ["NOR", "PCH", "VDD", "VDD"],
-        "xMKEEP": ["NOR", "NORB", "VDD", "VDD"], "xMPF": ["FOOT", "PCH", "VDD", "VDD"],
+        "xMPRE5": ["NOR", "PCH", "VDD", "VDD"], "xMPRE6": ["NOR", "PCH", "VDD", "VDD"],
+        "xMKEEP": ["NOR", "NORB", "VDD", "VDD"],
+        "xMPF1": ["FOOT", "PCH", "VDD", "VDD"], "xMPF2": ["FOOT", "PCH", "VDD", "VDD"],
         "xMA0": ["NOR", "X0", "FOOT", "VSS"], "xMA1": ["NOR", "X1", "FOOT", "VSS"],
         "xMA2": ["NOR", "X2", "FOOT", "VSS"], "xMA3": ["NOR", "X3", "FOOT", "VSS"],
         "xMFOOT1": ["FOOT", "CLKF", "VSS", "VSS"], "xMFOOT2": ["FOOT", "CLKF", "VSS", "VSS"],

@@ -404,12 +404,12 @@ class RowDecoder(Logic):
     drives the one selected word line; an nfet on NORB holds an unselected
     line low and an nfet on WLENB_L or WLENB_R pulls the selected line the
     last threshold down when its enable falls."""
-    precharge_w: float = 1.68     # um
+    precharge_w: float = 2.52     # um
     keeper_w: float = 0.42        # a pfet_01v8, kept weak by its length
     keeper_l: float = 1.0
     address_w: float = 1.0
     foot_w: float = 2.0
-    foot_precharge_w: float = 0.42 # FOOT to VDD on PCH
+    foot_precharge_w: float = 0.84 # FOOT to VDD on PCH
     inverter_n_w: float = 0.84    # NOR node to NORB
     inverter_p_w: float = 0.84
     driver_p_w: float = 3.0       # enable line to word line, gated by NORB
@@ -438,24 +438,33 @@ class RowDecoder(Logic):
 
 @dataclass(frozen=True)
 class AddressLatch(Logic):
-    """One address bit, transparent while CK is low and holding while it is
-    high, with buffered true and complement outputs for 16 rows of NOR
-    inputs. CK is the timing cell's LCK, high while CLK or CLKD is high."""
-    input_n_w: float = 0.84       # CK inverter, clocked inverters and MB
-    input_p_w: float = 2.52
-    output_n_w: float = 1.26      # output inverters Q and QB
-    output_p_w: float = 2.52
+    """One address bit, transparent while EN is high and holding while it is
+    low, with buffered true and complement outputs for 16 rows of NOR
+    inputs. EN is the timing cell's LEN, low while CLK or CLKD is high; the
+    input clocked inverter's nfet takes EN itself and its pfet a local
+    inverter of EN, so the latch shuts one and two gates after LEN falls."""
+    clock_n_w: float = 2.0        # the inverter of EN
+    clock_p_w: float = 4.0
+    input_n_w: float = 2.0        # input clocked inverter
+    input_p_w: float = 6.0
+    inverter_n_w: float = 1.26    # M to MB
+    inverter_p_w: float = 3.78
+    hold_n_w: float = 0.63        # feedback clocked inverter
+    hold_p_w: float = 1.26
+    output_n_w: float = 2.0       # output inverters Q and QB
+    output_p_w: float = 5.0
     n_l: float = 0.15
     p_l: float = 0.35
     n_device: str = "nfet_01v8"
     p_device: str = "pfet_01v8_lvt"
 
     def __post_init__(self):
-        self.check(("input_n_w", "output_n_w"), ("input_p_w", "output_p_w"))
+        self.check(("clock_n_w", "input_n_w", "inverter_n_w", "hold_n_w", "output_n_w"),
+                   ("clock_p_w", "input_p_w", "inverter_p_w", "hold_p_w", "output_p_w"))
 
     @property
     def ports(self):
-        return ("D", "CK", "Q", "QB", "VDD", "VSS")
+        return ("D", "EN", "Q", "QB", "VDD", "VSS")
 
 
 @dataclass(frozen=True)
@@ -463,22 +472,24 @@ class DecoderTiming(Logic):
     """Buffers CLK to the feet (CLKF), delays it through a chain (CLKD),
     and makes for each side WLENB = NAND(CLK, CLKD AND SEL) and its buffered
     complement WLEN, which drives the selected word line, and the precharge
-    clock PCH = CLK OR WLEN_L OR WLEN_R, and LCK = CLK OR CLKD for the
-    address latches (severn.plan.timing_gates). SEL_L and SEL_R are
-    complements."""
+    clock PCH = CLK OR WLEN_L OR WLEN_R, and the latch enable LEN =
+    NOT CLK for the address latches (severn.plan.timing_gates).
+    SEL_L and SEL_R are complements."""
     delay_stages: int = 2         # stages of the chain, an even number: inverters, then a NOR2
-    delay_n_w: float = 0.84
-    delay_p_w: float = 3.36
-    gate_n_w: float = 1.26        # inverters of the logic
-    gate_p_w: float = 2.52
-    side_n_w: float = 2.0         # side NAND2s, which drive WLENB and the WLEN buffer
-    side_p_w: float = 4.0
-    pch_n_w: float = 4.0          # the NAND2 that drives PCH
-    pch_p_w: float = 4.0
-    off_n_w: float = 1.26         # the NOR2 that reads both enable lines
-    off_p_w: float = 6.0
-    buffer_n_w: float = 2.0       # drivers of CLKF, PCH, WLEN_L and WLEN_R
-    buffer_p_w: float = 6.0
+    delay_n_w: float = 3.0        # the chain and its NOR2s
+    delay_p_w: float = 12.0
+    buffer_n_w: float = 3.0       # clock buffers to CLKB and CLKF
+    buffer_p_w: float = 9.0
+    side_n_w: float = 4.0         # side NAND2s to WLENB_L and WLENB_R
+    side_p_w: float = 8.0
+    enable_n_w: float = 4.0       # inverters to WLEN_L and WLEN_R, which feed the word lines
+    enable_p_w: float = 14.0
+    off_n_w: float = 3.0          # the NOR2 that reads both enable lines
+    off_p_w: float = 16.0
+    pch_n_w: float = 16.0         # the NAND2 that drives PCH
+    pch_p_w: float = 8.0
+    latch_n_w: float = 6.0        # the inverter that drives LEN
+    latch_p_w: float = 12.0
     n_l: float = 0.15
     p_l: float = 0.35
     n_device: str = "nfet_01v8"
@@ -489,12 +500,14 @@ class DecoderTiming(Logic):
                 or self.delay_stages < 2 or self.delay_stages % 2):
             raise ValueError(f"delay_stages = {self.delay_stages!r}: CLKD needs an even number "
                              "of stages, at least 2, to follow CLK")
-        self.check(("delay_n_w", "gate_n_w", "side_n_w", "pch_n_w", "off_n_w", "buffer_n_w"),
-                   ("delay_p_w", "gate_p_w", "side_p_w", "pch_p_w", "off_p_w", "buffer_p_w"))
+        self.check(("delay_n_w", "buffer_n_w", "side_n_w", "enable_n_w", "off_n_w", "pch_n_w",
+                    "latch_n_w"),
+                   ("delay_p_w", "buffer_p_w", "side_p_w", "enable_p_w", "off_p_w", "pch_p_w",
+                    "latch_p_w"))
 
     @property
     def ports(self):
-        return ("CLK", "SEL_L", "SEL_R", "CLKF", "PCH", "LCK", "WLEN_L", "WLENB_L", "WLEN_R",
+        return ("CLK", "SEL_L", "SEL_R", "CLKF", "PCH", "LEN", "WLEN_L", "WLENB_L", "WLEN_R",
                 "WLENB_R", "VDD", "VSS")
 
 
@@ -534,7 +547,7 @@ MODULES = {
 
 
 # cells with a netlist and no signed-off layout yet, each on signoff/pending
-SCHEMATIC_ONLY = ("decoder_column",)
+SCHEMATIC_ONLY = ()
 
 
 # primitives, each drawn inside its own guard ring

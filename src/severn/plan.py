@@ -195,44 +195,46 @@ class Gate:
 
 
 def latch_gates(cell: params.AddressLatch):
-    """Transparent while CK is low: the input clocked inverter drives M = not D
-    while CK is low, the feedback one holds M while CK is high."""
-    small = (cell.input_n_w, cell.input_p_w)
-    large = (cell.output_n_w, cell.output_p_w)
+    """Transparent while EN is high: the input clocked inverter drives
+    M = not D while EN is high, the feedback one holds M while it is low.
+    The input's nfet takes EN straight from the timing cell, so a rising D
+    is shut out one gate after CLK rises, and a falling one two gates
+    after, once ENB has risen."""
+    clock = (cell.clock_n_w, cell.clock_p_w)
+    hold = (cell.hold_n_w, cell.hold_p_w)
+    output = (cell.output_n_w, cell.output_p_w)
     return [
-        Gate("CKI", "inv", ("CK",), "CKB", *small),
-        Gate("IN", "clocked_inv", ("D", "CKB", "CK"), "M", *small),
-        Gate("MBI", "inv", ("M",), "MB", *small),
-        Gate("FB", "clocked_inv", ("MB", "CK", "CKB"), "M", *small),
-        Gate("QI", "inv", ("M",), "Q", *large),
-        Gate("QBI", "inv", ("MB",), "QB", *large),
+        Gate("ENI", "inv", ("EN",), "ENB", *clock),
+        Gate("IN", "clocked_inv", ("D", "EN", "ENB"), "M", cell.input_n_w, cell.input_p_w),
+        Gate("MBI", "inv", ("M",), "MB", cell.inverter_n_w, cell.inverter_p_w),
+        Gate("FB", "clocked_inv", ("MB", "ENB", "EN"), "M", *hold),
+        Gate("QI", "inv", ("M",), "Q", *output),
+        Gate("QBI", "inv", ("MB",), "QB", *output),
     ]
 
 
 def timing_gates(cell: params.DecoderTiming):
-    """CLKF, CLKD, PCH and the side enables, input to output. The chain's
-    last stage is a NOR2 for each side, CLKD_s = NOR(D, SEL of the other
-    side) = CLKD AND SEL_s, and WLENB_s = NAND(CLKI, CLKD_s), so WLEN_s rises
-    once the chain has passed CLK and falls two gates after CLK. PCH =
-    NAND(CLKB, WLOFF) with WLOFF = NOR(WLEN_L, WLEN_R), read from the enable
-    lines themselves: PCH rises two gates after CLK, with CLKF, and falls
-    only once CLK is low and both enable lines have fallen, so no NOR node
-    precharges under a high enable. LCK = CLK OR CLKD clocks the address
-    latches alone, from an inverter of its own, so it rises well before PCH,
-    which carries the 16 precharge gates, and sets the address hold time. It
-    falls once CLKI has fallen, so a new side select cannot raise an enable
-    of the other side."""
-    gate = (cell.gate_n_w, cell.gate_p_w)
+    """CLKF, CLKD, PCH, LEN and the side enables, input to output. The
+    chain's last stage is a NOR2 for each side, CLKD_s = NOR(D, SEL of the
+    other side) = CLKD AND SEL_s, and WLENB_s = NAND(CLK, CLKD_s), so WLEN_s
+    rises once the chain has passed CLK and falls two gates after CLK
+    falls. PCH = NAND(CLKB, WLOFF) with WLOFF = NOR(WLEN_L, WLEN_R), read
+    from the enable lines themselves: PCH rises two gates after CLK, with
+    CLKF, and falls only once CLK is low and both enable lines have fallen,
+    so no NOR node precharges under a high enable. The latch enable
+    LEN = NOT CLK falls one gate after CLK rises, which sets the address
+    hold time, and rises one gate after it falls. A new side select then
+    reaches the side NAND2s at least four gates after CLK has, so it cannot
+    raise an enable of the other side."""
     buffer = (cell.buffer_n_w, cell.buffer_p_w)
     delay = (cell.delay_n_w, cell.delay_p_w)
     side = (cell.side_n_w, cell.side_p_w)
+    enable = (cell.enable_n_w, cell.enable_p_w)
     pch = (cell.pch_n_w, cell.pch_p_w)
     off = (cell.off_n_w, cell.off_p_w)
     gates = [
         Gate("I0", "inv", ("CLK",), "CLKB", *buffer),
-        Gate("I3", "inv", ("CLK",), "CLKBL", *gate),
         Gate("I1", "inv", ("CLKB",), "CLKF", *buffer),
-        Gate("I2", "inv", ("CLKB",), "CLKI", *gate),
     ]
     previous = "CLK"
     for stage in range(cell.delay_stages - 1):
@@ -241,11 +243,11 @@ def timing_gates(cell: params.DecoderTiming):
         previous = out
     for s, other in (("L", "R"), ("R", "L")):
         gates += [Gate(f"ND{s}", "nor2", ("CLKDB", f"SEL_{other}"), f"CLKD_{s}", *delay),
-                  Gate(f"NE{s}", "nand2", ("CLKI", f"CLKD_{s}"), f"WLENB_{s}", *side),
-                  Gate(f"IE{s}", "inv", (f"WLENB_{s}",), f"WLEN_{s}", *buffer)]
+                  Gate(f"NE{s}", "nand2", ("CLK", f"CLKD_{s}"), f"WLENB_{s}", *side),
+                  Gate(f"IE{s}", "inv", (f"WLENB_{s}",), f"WLEN_{s}", *enable)]
     gates += [Gate("NO", "nor2", ("WLEN_L", "WLEN_R"), "WLOFF", *off),
               Gate("NP", "nand2", ("CLKB", "WLOFF"), "PCH", *pch),
-              Gate("NL", "nand2", ("CLKBL", "CLKDB"), "LCK", *gate)]
+              Gate("NL", "inv", ("CLK",), "LEN", cell.latch_n_w, cell.latch_p_w)]
     return gates
 
 

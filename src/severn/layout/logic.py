@@ -585,5 +585,12 @@ def draw(name, cell, floor, sec, kit):
     canvas.ports.update(VSS=("met1", middle, 0), VDD=("met1", middle, height))
     for net, (layer, x, y) in canvas.ports.items():
         canvas.label(layer, net, x, y)
+
+    # rail centres by net, and the x extent that every rail shares
+    canvas.rails = {"VSS": [0], "VDD": [height]}
+    if len(frames) == 2:
+        canvas.rails["VSS"].append(frames[1].top)
+        canvas.rails["VDD"].append(frames[1].top - height)
+    canvas.rail_span = (-EDGE, last * PITCH + EDGE)
     canvas.floor, canvas.section = floor, sec
     return canvas
