@@ -56,7 +56,7 @@ balance: netlists layouts
 # The study runs every bench of doc/crossings.rst on the extracted cells, two
 # ngspice runs at a time because the machine is shared.
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_hot,ff_cold,ff_hot_0v9,ss_cold_low_rc,ff_hot_high_rc,ss_cold,ff_hot
-CROSSED   := bitcell_margins write
+CROSSED   := bitcell_margins write decoder
 
 # A missed row still writes the document, then fails the target; a figure
 # that was not measured fails the document.

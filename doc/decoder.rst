@@ -122,14 +122,16 @@ in both views.
 The figure below is cycle 3 of the decoder bench (row 1 on the left, after
 row 14 on the right), drawn by
 ``python -m severn.views.decoder_cycle RUN_FOLDER OUT 3 1.2`` from a run of
-the decoder bench by ``signoff sim signoff/decoder.toml decoder --corner tt
---schematic`` on the netlist of this library. The NOR node of row 2 falls about 0.3 ns before WLEN_L
-rises, and PCH falls only after WLEN_L has.
+the decoder bench by ``signoff sim signoff/sram16.toml decoder --corner tt``
+on the extracted column. The NOR node of row 2 falls about 0.5 ns before
+WLEN_L rises, and PCH falls only after WLEN_L has. The dip of row 1's NOR
+node near 16 ns is the address change 2.5 ns after the rise, in the low
+phase, coupled through its address gates while PCH restores it.
 
 .. figure:: pictures/decoder_cycle.png
    :width: 90%
 
-   One decoder cycle at tt on the netlist
+   One decoder cycle at tt on the extracted column
 
 4. Results
 ==========

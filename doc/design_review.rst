@@ -86,10 +86,10 @@ that covers it. A test that is not built yet is named as such.
      - high
      - Word-line enables wait for the delayed clock, and the NOR precharge
        waits for the enable lines to fall.
-     - The decoder bench on the decoder column's netlist: the worst
-       unselected word line was 4.5 to 7.9 mV at tt, ss_cold and ff_hot
-       (decoder datasheet, section 4). Not built yet: the extracted column,
-       the bench's rows in CI and the pattern row.
+     - The decoder bench on the extracted decoder column, in CI at tt,
+       ss_cold and ff_hot: the worst unselected word line was 16.3 to
+       18.3 mV against 120 mV (decoder datasheet, section 4). Not built yet:
+       the pattern row.
    * - R7
      - The sense-enable driver's energy was neither extracted nor a cell.
      - medium
@@ -102,10 +102,11 @@ that covers it. A test that is not built yet is named as such.
      - medium
      - CI writes and reads all 32 words with data that differs between any
        two words of a column.
-     - The decoder bench addresses all 32 words, and a patch that held row
-       5's A[1] device off gave 2 decode errors at each corner on the
-       netlist. Not built yet: the planted fault entry, which waits for the
-       bench's rows, the pattern row and its fault.
+     - The decoder bench addresses all 32 words on the extracted column in
+       CI, and the planted fault ``decoder_alias`` (row 5's A[1] gate on VSS
+       in both views) gave 2 decode errors at tt, rows 5 and 7 together when
+       row 7 is addressed, in a ``signoff sim`` run of the patched copy. Not
+       built yet: the pattern row and its fault.
    * - R9
      - A 3.5 um column pitch cannot hold the sense amplifier.
      - medium
@@ -134,10 +135,10 @@ that covers it. A test that is not built yet is named as such.
        PCH = CLK OR WLEN_L OR WLEN_R, so the NOR precharge starts only after
        the enable lines are low. The glitch is measured over whole cycles,
        falling edge included.
-     - The decoder bench on the decoder column's netlist, 4.5 to 7.9 mV at
-       tt, ss_cold and ff_hot against 120 mV (decoder datasheet, section 4).
-       Not built yet: the extracted column, the bench's rows in CI and the
-       pattern row, listed in ``signoff/pending``.
+     - The decoder bench on the extracted decoder column, in CI: 16.3 to
+       18.3 mV at tt, ss_cold and ff_hot against 120 mV, over whole cycles
+       (decoder datasheet, section 4). Not built yet: the pattern row, listed
+       in ``signoff/pending``.
    * - C2
      - SAE and SAEB pass through the side gating and drive 8 columns. If SAEB
        falls after DP and DN have both dropped below the reset switches'

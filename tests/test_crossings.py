@@ -10,13 +10,18 @@ from severn.views import crossings
 
 ROOT = Path(__file__).resolve().parents[1]
 
-MARGINS, WRITE = crossings.SECTIONS
+MARGINS, WRITE, DECODER = crossings.SECTIONS
 
 LIMITS = {"hold_snm": crossings.Limit("min", 350, "mV"),
           "read_snm": crossings.Limit("min", 200, "mV"),
           "write_trip": crossings.Limit("min", 150, "mV"),
           "write_time": crossings.Limit("max", 0.5, "ns"),
-          "bitline_restore": crossings.Limit("max", 10, "mV")}
+          "bitline_restore": crossings.Limit("max", 10, "mV"),
+          "lwl_glitch": crossings.Limit("max", 120, "mV"),
+          "decode_errors": crossings.Limit("max", 0, "cycles"),
+          "wl_width": crossings.Limit("min", 1.0, "ns"),
+          "wlen_margin": crossings.Limit("min", 0.2, "ns"),
+          "nor_restore": crossings.Limit("max", 10, "mV")}
 
 CONFIG = """\
 [[corner]]
@@ -100,14 +105,14 @@ def test_values_without_a_section_figure_fail(tmp_path):
     write = tmp_path / "write.csv"
     write.write_text("row,where,value\nwrite_time,one,0.3\n")
     with pytest.raises(crossings.Missing, match="holds no bitline_restore at one$"):
-        crossings.figures([margins, write], ["one"])
+        crossings.figures([margins, write], ["one"], [MARGINS, WRITE])
 
 
 def test_sections_read_from_one_merged_file(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value\nhold_snm,one,400\nread_snm,one,300\nwrite_trip,one,200\n"
                       "write_time,one,0.3\nbitline_restore,one,0.5\n")
-    assert crossings.figures([values], ["one"])["bitline_restore", "one"] == 0.5
+    assert crossings.figures([values], ["one"], [MARGINS, WRITE])["bitline_restore", "one"] == 0.5
 
 
 def test_missing_values_file_fails(tmp_path):
@@ -151,10 +156,12 @@ def test_the_project_config_gives_every_section_its_limits(monkeypatch):
 
 def test_every_section_is_numbered_with_its_table():
     corners = [corner("one"), corner("two")]
-    figures = {**measured(MARGINS, 400.0, 400.0), **measured(WRITE, 0.3, 0.3)}
+    figures = {**measured(MARGINS, 400.0, 400.0), **measured(WRITE, 0.3, 0.3),
+               **measured(DECODER, 0.0, 0.0)}
     text = crossings.document(corners, figures, LIMITS)
     assert "1. Bitcell margins\n==================\n" in text
     assert "2. Column write\n===============\n" in text
+    assert "3. Decoder column\n=================\n" in text
     assert "The figures of every corner are given below, in mV." in text
     assert "     - write time (ns)\n     - bitline restore (mV)\n" in text
 

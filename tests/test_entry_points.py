@@ -91,7 +91,8 @@ def test_bench_outside_signoff_names_its_settings(root, bench):
 
 
 def test_crossings_need_no_kit(root, tmp_path):
-    rows = ("hold_snm", "read_snm", "write_trip", "write_time", "bitline_restore")
+    rows = ("hold_snm", "read_snm", "write_trip", "write_time", "bitline_restore",
+            "lwl_glitch", "decode_errors", "wl_width", "wlen_margin", "nor_restore")
     values = tmp_path / "values.csv"
     values.write_text("row,where,value\n" + "".join(f"{row},ss_cold,0.1\n" for row in rows))
     out = tmp_path / "crossings.rst"

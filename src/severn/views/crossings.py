@@ -74,6 +74,24 @@ the larger distance of BL or BLB below VDD, 1 ns after PCHB falls.
         passives="The write driver, the precharge and the bitcell hold no resistor or "
                  "capacitor of the kit, and their extracted wiring capacitance does not "
                  "change with the res and cap corners."),
+    Section(
+        bench="decoder",
+        title="Decoder column",
+        rows=(Row("lwl_glitch", "word-line glitch", 1),
+              Row("decode_errors", "decode errors", 0),
+              Row("wl_width", "word-line width", 3),
+              Row("wlen_margin", "enable margin", 3),
+              Row("nor_restore", "NOR restore", 2)),
+        heading="""\
+The decoder bench (``decoder``) was run by ``{command}`` at the same corners,
+on the extracted decoder column that ``doc/decoder_bench.rst`` describes, with
+8 extracted bitcells' load on every local word line. Each run addresses all
+32 words at the 4 ns cycle, with the address changing just after the 0.3 ns
+hold, in the low phase and just before the 1.0 ns setup.
+""",
+        passives="The decoder column and the bitcell hold no resistor or capacitor of "
+                 "the kit, and their extracted wiring capacitance does not change with "
+                 "the res and cap corners."),
 )
 
 TITLE = """\

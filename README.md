@@ -46,10 +46,10 @@ items, `signoff/pending`, which CI prints at the end of every run.
 | `src/severn/tech.py` | layers from the kit's KLayout layer map, rule values with their names, device limits |
 | `src/severn/params.py` | device sizes of every signed-off cell |
 | `src/severn/plan.py` | nets of every gate and strip, read by both views |
-| `src/severn/layout/` | finger-row drawer (`mos.py`), guard ring, matched pair, cross-coupled pair, current mirror, dummy rows, the column cells (bitcell and its arrays, precharge, write driver), and the row decoder, and the logic rows of the address latch and the decoder timing cell (`logic.py`) |
+| `src/severn/layout/` | finger-row drawer (`mos.py`), guard ring, matched pair, cross-coupled pair, current mirror, dummy rows, the column cells (bitcell and its arrays, precharge, write driver), the row decoder and the decoder column that stacks 16 of them over the address latches and the timing cell, and the logic rows of the address latch and the decoder timing cell (`logic.py`) |
 | `src/severn/schematic/` | Hdl21 generators |
 | `src/severn/checks/` | own checks and measurements: capacitance balance, the butterfly's noise margins, the bitcell's storage nets and write trip, the ngspice raw reader, the junction hand count, and the decoder's traced nets and word-line figures |
-| `benches/` | command benches that signoff runs at every corner on the extracted netlists: bitcell margins and the column write, each a Python generator beside its plain ngspice deck, and the decoder bench, whose rows are not in the configuration yet |
+| `benches/` | command benches that signoff runs at every corner on the extracted netlists: bitcell margins, the column write and the decoder column, each a Python generator beside its plain ngspice deck |
 | `src/severn/views/` | pictures of the built cells for the documents (`make pictures`), the crossings document (`make crossings`) and the decoder's timing diagram |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/fixtures/` files from elsewhere |
