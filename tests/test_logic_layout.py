@@ -57,6 +57,24 @@ def test_latch_is_one_row_and_timing_cell_two(built):
     assert len(built["decoder_timing"].floor.rows) == 2
 
 
+def test_a_port_fed_right_over_its_one_lower_pin_rises_from_that_pin():
+    # D's one pin, the DIN inverter's input, lies under the free site that
+    # the floor picks for its feed, so D needs no channel track
+    gates = [Gate("DIN", "inv", ("D",), "DB", 0.84, 3.0),
+             Gate("ENI", "inv", ("EN",), "ENB", 1.0, 2.5),
+             Gate("IN", "clocked_inv", ("DB", "EN", "ENB"), "M", 4.0, 12.0),
+             Gate("MBI", "inv", ("M",), "MB", 1.26, 3.78),
+             Gate("FB", "clocked_inv", ("MB", "ENB", "EN"), "M", 0.63, 1.26),
+             Gate("QI", "inv", ("MB",), "Q", 2.0, 5.0),
+             Gate("QBI", "inv", ("M",), "QB", 2.0, 5.0)]
+    canvas = logic.build("fed", params.AddressLatch(), gates)
+    assert "D" in canvas.floor.feeds and "D" not in canvas.floor.tracks
+    layer, x, y = canvas.ports["D"]
+    piece = piece_under(canvas, layer, db.Point(x, y)).bbox()
+    assert piece.bottom < canvas.section.height
+    assert piece.top == canvas.cell.bbox().top
+
+
 def test_gates_are_placed_in_list_order(built):
     placed = [p for placed, _ in built["decoder_timing"].floor.rows for p in placed]
     assert [p.gate.name for _, p in placed] == [g.name for g in plan.timing_gates(params.DecoderTiming())]

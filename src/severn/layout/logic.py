@@ -565,6 +565,11 @@ def draw(name, cell, floor, sec, kit):
         else:
             canvas.box("met2", x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, ends[1])
 
+    # a feed right over its lower pin has no track and rises from that pin
+    for net, site in floor.feeds.items():
+        if (1, site) not in outer:
+            outer[(1, site)] = outer[(0, site)]
+
     # straps join the two rows' rails, and one nwell spans the channel
     if len(floor.rows) == 2:
         for position, low, high in ((0, 0, frames[1].top), (1, height, ends[1])):
