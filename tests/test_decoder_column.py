@@ -53,16 +53,12 @@ def test_each_address_gate_lands_on_its_own_literal(built, row):
         assert not vias_at(built, tracks["L" + other], y), f"row {row} bit {bit} lands on L{other}"
 
 
-def test_rows_alternate_in_mirror_so_rails_are_shared():
-    floor = column.Floor(0, 1000, None, None, {}, [], [], {}, 0, {}, 0)
-
-    class Plan:
-        class floor:
-            height = 3820
-    floor.row_plan = Plan
-    assert column.row_y(floor, 0, 0) == 1000
-    assert column.row_y(floor, 1, 0) == 1000 + 2 * 3820
-    assert column.row_y(floor, 2, 0) == 1000 + 2 * 3820
+def test_rows_alternate_in_mirror_so_rails_are_shared(built):
+    floor = built.floor
+    height = floor.row_plan.floor.height
+    assert column.row_y(floor, 0, 0) == floor.row_y
+    for row in range(1, params.ROWS - 1, 2):
+        assert column.row_y(floor, row, 0) == column.row_y(floor, row + 1, 0) == floor.row_y + (row + 1) * height
 
 
 # ---------------------------------- channel ---------------------------------

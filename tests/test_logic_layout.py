@@ -149,6 +149,16 @@ def test_crossed_risers_fail():
         logic.assign_tracks({"A": (0, 500), "B": (0, 500)}, {"A": {"B"}, "B": {"A"}})
 
 
+def test_a_gap_of_two_leaves_one_track_empty_between_ordered_nets():
+    tracks = logic.assign_tracks({"A": (0, 500), "B": (1000, 1500)}, {"B": {"A"}}, gap=2)
+    assert tracks == {"A": 0, "B": 2}
+
+
+def test_nets_that_wait_on_each_other_fail_with_a_gap_of_two():
+    with pytest.raises(ValueError, match="risers cross"):
+        logic.assign_tracks({"A": (0, 500), "B": (1000, 1500)}, {"A": {"B"}, "B": {"A"}}, gap=2)
+
+
 # --------------------------------- refusals ---------------------------------
 
 def test_unknown_kind_fails():

@@ -9,7 +9,7 @@ import klayout.db as db
 from severn import params
 from severn.layout import address_latch, decoder_timing, logic, row_decoder
 from severn.layout.canvas import Canvas
-from severn.layout.route import VIA1, VIA2, VIA2_PAD_M2, VIA2_PAD_M3
+from severn.layout.route import VIA1, VIA2_PAD_M3, via2
 from severn.tech import rule
 
 WIRE         = logic.WIRE                 # met2 pins and met1 tracks
@@ -144,29 +144,6 @@ def row_track_x(row_plan, row_x):
     return found
 
 
-def assign(spans, above, gap=2):
-    """Left-edge tracks from the bottom. above maps a net to the nets whose
-    tracks must lie at least gap tracks under its own, because one of their
-    pins comes up where one of its own comes down."""
-    track, found = 0, {}
-    order = sorted(spans, key=lambda net: (spans[net][0], net))
-    while len(found) < len(spans):
-        end = None
-        for net in order:
-            if net in found:
-                continue
-            if any(found.get(other, track) > track - gap for other in above.get(net, ())):
-                continue
-            if end is not None and spans[net][0] < end + M1_SPACE:
-                continue
-            found[net] = track
-            end = spans[net][1]
-        track += 1
-        if track > 2 * len(spans) + gap:
-            raise ValueError("the channel's pins cross: " + ", ".join(sorted(set(spans) - set(found))))
-    return found
-
-
 def route(pins):
     """Tracks of every net with pins at more than one x."""
     xs = {}
@@ -182,7 +159,7 @@ def route(pins):
                 raise ValueError(f"pins of {net} and {other} are {abs(x - x_other)} nm apart on one side")
             if side == "top" and side_other == "bottom":
                 above.setdefault(net, set()).add(other)
-    return assign(spans, above)
+    return logic.assign_tracks(spans, above, gap=2)
 
 
 def floorplan(cell: params.DecoderColumn, row_plan, timing_source, latch_source, timing_cell, latch_cells):
@@ -252,13 +229,10 @@ def floorplan(cell: params.DecoderColumn, row_plan, timing_source, latch_source,
 # ---------------------------------- draw ------------------------------------
 
 def via1(canvas, x, y):
+    """The cut alone: the column's met1 tracks and met2 pins, drawn at
+    their own width, enclose it, where route.via1's pads would meet the
+    next pin."""
     canvas.square("via", x, y, VIA1)
-
-
-def via2(canvas, x, y):
-    canvas.square("via2", x, y, VIA2)
-    canvas.box("met2", x - VIA2_PAD_M2[0] // 2, y - VIA2_PAD_M2[1] // 2, x + VIA2_PAD_M2[0] // 2, y + VIA2_PAD_M2[1] // 2)
-    canvas.box("met3", x - VIA2_PAD_M3[0] // 2, y - VIA2_PAD_M3[1] // 2, x + VIA2_PAD_M3[0] // 2, y + VIA2_PAD_M3[1] // 2)
 
 
 def vertical(canvas, layer, x, low, high, width=WIRE):

@@ -371,10 +371,10 @@ def draw_row(canvas, cell, placed, sec, left, right):
 
 # --------------------------------- channel ----------------------------------
 
-def assign_tracks(spans, below):
+def assign_tracks(spans, below, gap=1):
     """Left-edge track assignment from the bottom of the channel. below maps
-    a net to the nets whose tracks must lie under its own, because their
-    risers come up where its own comes down."""
+    a net to the nets whose tracks must lie at least gap tracks under its
+    own, because their risers come up where its own comes down."""
     track, placed = 0, {}
     order = sorted(spans, key=lambda net: (spans[net][0], net))
     while len(placed) < len(spans):
@@ -382,13 +382,14 @@ def assign_tracks(spans, below):
         for net in order:
             if net in placed:
                 continue
-            if any(placed.get(other, track) >= track for other in below.get(net, ())):
+            if any(placed.get(other, track) > track - gap for other in below.get(net, ())):
                 continue
             if end is not None and spans[net][0] < end + M1_SPACE:
                 continue
             placed[net] = track
             end = spans[net][1]
-        if track not in placed.values():
+        # gap empty tracks in a row mean that the rest wait on each other
+        if track - max(placed.values(), default=-1) >= gap:
             raise ValueError("the channel's risers cross: " + ", ".join(sorted(set(spans) - set(placed))))
         track += 1
     return placed
