@@ -35,6 +35,11 @@ as the cell ``decoder_column``.
      - supply
      - 1.2 V
 
+CLK must be driven with sharp edges. The figures of section 4 hold with the
+50 ps edges of the decoder bench. At ss and -40 C a slow CLK edge fails: a
+second word line rises with the addressed one, and CLK driven from the kit's
+standard-cell clock buffers at 1.2 V raises no word line.
+
 Every row holds a NOR node with a precharge pfet on PCH, a weak keeper
 (pfet_01v8, 0.42/1.0 um) gated by the node's complement NORB, four address
 nfets and a foot on CLKF. The address nfet of bit k is gated by the latched
